@@ -1,0 +1,60 @@
+* BOBRA ramps bench
+
+* macro netlist
+.include spice/bobra_channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* three ramps at 0.5 V/s, then three at 2 V/s, 1 s apart, first one 1 s after enable
+.param ta=1 tb={ta+3.01+1} tc={tb+3.01+1} td={tc+3.01+1} te={td+0.76+1} tf={te+0.76+1} tend={tf+0.76+1}
+vramp ramp 0 pwl(0 0
++ {ta} 0 {ta+3} 1.5 {ta+3.01} 0
++ {tb} 0 {tb+3} 1.5 {tb+3.01} 0
++ {tc} 0 {tc+3} 1.5 {tc+3.01} 0
++ {td} 0 {td+0.75} 1.5 {td+0.76} 0
++ {te} 0 {te+0.75} 1.5 {te+0.76} 0
++ {tf} 0 {tf+0.75} 1.5 {tf+0.76} 0)
+cpiezo ramp pie 25.2n
+rpiezo pie 0 100G
+xesdhigh vdd pie 0 diodevdd_2kv
+xesdlow vdd pie 0 diodevss_2kv
+
+* EN and RANGE from kit inverters on VDDL, low range
+ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)
+vrange rangeb 0 {vddl}
+xinven en enb vddl 0 sg13g2_inv_1
+xinvrange range rangeb vddl 0 sg13g2_inv_1
+
+* macro and the logic input that WAKE drives
+xchan vdd vddl 0 pie en range wake bobra_channel
+xload wakeb wake vddl 0 sg13g2_inv_1
+
+.csparam halfvddl={vddl/2}
+.csparam ta={ta}
+.csparam tb={tb}
+.csparam tc={tc}
+.csparam td={td}
+.csparam te={te}
+.csparam tf={tf}
+.csparam tend={tend}
+
+.control
+set num_threads=1
+tran 10m $&tend
+meas tran enablepeak max v(wake) from=2m to=$&ta
+meas tran peaka max v(wake) from=$&ta to=$&tb
+meas tran peakb max v(wake) from=$&tb to=$&tc
+meas tran peakc max v(wake) from=$&tc to=$&td
+meas tran peakd max v(wake) from=$&td to=$&te
+meas tran peake max v(wake) from=$&te to=$&tf
+meas tran peakf max v(wake) from=$&tf to=$&tend
+let enable_wakes = enablepeak gt halfvddl
+let slow_wakes = (peaka gt halfvddl) + (peakb gt halfvddl) + (peakc gt halfvddl)
+let fast_wakes = (peakd gt halfvddl) + (peake gt halfvddl) + (peakf gt halfvddl)
+echo "enable_wakes = $&enable_wakes"
+echo "slow_wakes = $&slow_wakes"
+echo "fast_wakes = $&fast_wakes"
+.endc
+.end

@@ -1,0 +1,85 @@
+* BOBRA threshold bench
+
+* macro netlist
+.include spice/bobra_channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* one test ramp after enable
+* The ramp starts 0.4 s after enable, when VF and VR have come within a few millivolts of rest.
+.param slope=1 start=0.4
+vramp ramp 0 pwl(0 0 {start} 0 {start+1.5/slope} 1.5 {start+1.5/slope+10m} 0)
+cpiezo ramp pie 25.2n
+rpiezo pie 0 100G
+xesdhigh vdd pie 0 diodevdd_2kv
+xesdlow vdd pie 0 diodevss_2kv
+
+* EN and RANGE from kit inverters on VDDL
+.param rangeb={vddl}
+ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)
+vrange rangeb 0 {rangeb}
+xinven en enb vddl 0 sg13g2_inv_1
+xinvrange range rangeb vddl 0 sg13g2_inv_1
+
+* macro and the logic input that WAKE drives
+xchan vdd vddl 0 pie en range wake bobra_channel
+xload wakeb wake vddl 0 sg13g2_inv_1
+
+.csparam halfvddl={vddl/2}
+
+.control
+set num_threads=1
+
+* brackets: the low range, then the high range around ten times the low result
+* A threshold outside its bracket reads as the bracket's edge, which lies outside every row.
+let result = vector(2)
+let rsel = 0
+let lo = 0.4
+let hi = 2.4
+while rsel lt 2
+  if rsel eq 1
+    alterparam rangeb = 0
+    let lo = 7 * result[0]
+    let hi = 13 * result[0]
+  end
+  let trial = 0
+  while hi / lo gt 1.005
+    let slope = sqrt(lo * hi)
+    alterparam slope = $&slope
+    reset
+
+    * stop at the first wake, or 9 ms after the top, before the ramp returns
+    let stop = 0.4 + 1.5 / slope + 9m
+    stop when v(wake) gt halfvddl
+    tran 10m $&stop
+    meas tran early max v(wake) from=2m to=0.4
+    let woke = v(wake)[length(time) - 1] gt halfvddl
+    if early gt halfvddl
+      echo "wake before the ramp at slope $&slope"
+      quit 1
+    end
+    echo "range $&rsel trial $&trial slope $&slope V/s wake $&woke"
+    if woke
+      let hi = slope
+    else
+      let lo = slope
+    end
+    let trial = trial + 1
+    destroy all
+    delete all
+  end
+  let result[rsel] = sqrt(lo * hi)
+  let rsel = rsel + 1
+end
+
+let low = result[0]
+let high = result[1]
+let ratio = high / low
+echo "low_vps = $&low"
+echo "high_vps = $&high"
+echo "ratio = $&ratio"
+.endc
+
+.end

@@ -1,0 +1,51 @@
+* BOBRA channel
+
+.subckt bobra_channel VDD VDDL VSS PIE EN RANGE WAKE
+
+* logic interface
+xshift VDD VDDL VSS EN RANGE WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV WAKE bobra_level_shift
+
+* bias
+xreference VDD VSS EN_HV ENB_HV IPA IS bobra_reference
+
+* signal path on VF
+xdetector PIE VF VSS ENB_HV bobra_detector
+xarray VDD VSS VF IPA ENB_HV RANGE_HV RANGEB_HV bobra_diode_array
+
+* replica path on VR, coupled to VSS
+* VR sees every move of VDD that VF sees, but no input.
+xdetectorreplica VSS VR VSS ENB_HV bobra_detector
+xarrayreplica VDD VSS VR IPA ENB_HV RANGE_HV RANGEB_HV bobra_diode_array
+
+* trip decision
+xthreshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV bobra_threshold
+
+* estimated wire loads of bobra_detector
+xwiredetectorvf VF VSS cparasitic c=20f
+xwiredetectorvr VR VSS cparasitic c=20f
+xwiredetectorenb ENB_HV VSS cparasitic c=10f
+
+* estimated wire loads of bobra_diode_array
+xwirearrayvf VF VSS cparasitic c=30f
+xwirearrayvr VR VSS cparasitic c=30f
+xwirearrayipa IPA VSS cparasitic c=30f
+xwirearrayrange RANGE_HV VSS cparasitic c=20f
+xwirearrayrangeb RANGEB_HV VSS cparasitic c=20f
+
+* estimated wire loads of bobra_threshold
+xwirethresholdvf VF VSS cparasitic c=10f
+xwirethresholdvr VR VSS cparasitic c=10f
+xwirethresholdis IS VSS cparasitic c=10f
+xwirethresholdwake WAKE_HV VSS cparasitic c=10f
+
+* estimated wire loads of bobra_reference
+xwirereferenceipa IPA VSS cparasitic c=20f
+xwirereferenceis IS VSS cparasitic c=10f
+xwirereferenceen EN_HV VSS cparasitic c=20f
+
+* estimated wire loads of bobra_level_shift
+xwireshiften EN_HV VSS cparasitic c=20f
+xwireshiftenb ENB_HV VSS cparasitic c=20f
+xwireshiftwake WAKE_HV VSS cparasitic c=10f
+
+.ends bobra_channel

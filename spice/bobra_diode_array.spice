@@ -1,0 +1,63 @@
+* BOBRA diode array
+
+.subckt bobra_diode_array VDD VSS VF IPA ENB_HV RANGE_HV RANGEB_HV
+
+* diode supply header, open in power-down
+* It carries at most 15 x Iu, so its drop is in nanovolts. 2/1 keeps its off current near 1 pA at 70 C.
+xhead VDIODE ENB_HV VDD VDD sg13_hv_pmos w=2u l=1u
+
+* sink mirror input
+* IPA of 1.04 nA against Iu of 5.2 pA needs 200 unit W/L. L of 5 um instead of 20 um keeps the gate
+* node at about 1.1 pF, so it settles in tens of microseconds.
+xinput IPA IPA VSS VSS sg13_hv_nmos w=100u l=5u ng=10
+
+* sink bias clamp in power-down
+xclamp IPA ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+
+* segment select
+* Each segment keeps its cells alive on its own node, so a switch that is off sees almost no drain
+* bias and leaks in femtoamperes. Its gate at VDD puts it 0.3 V beyond cut-off.
+xselect1 VF RANGE_HV SEG1 VDD sg13_hv_pmos w=0.5u l=1u
+xselect2 VF RANGEB_HV SEG2 VDD sg13_hv_pmos w=0.5u l=1u
+xselect4 VF VDD SEG4 VDD sg13_hv_pmos w=0.5u l=1u
+xselect8 VF RANGEB_HV SEG8 VDD sg13_hv_pmos w=0.5u l=1u
+
+* cells, one diode and one sink each
+* Diode unit 1/2 sits about 0.3 V below VDD at 5.2 pA and adds 4 fF to VF.
+* Sink unit 2/20 has 40 um2 for about 4 percent on the range ratio at 0 C.
+* Every unit is its own instance so that each draws its own mismatch.
+xdiode1a SEG1 SEG1 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xsink1a SEG1 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+
+xdiode2a SEG2 SEG2 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode2b SEG2 SEG2 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xsink2a SEG2 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink2b SEG2 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+
+xdiode4a SEG4 SEG4 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode4b SEG4 SEG4 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode4c SEG4 SEG4 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode4d SEG4 SEG4 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xsink4a SEG4 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink4b SEG4 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink4c SEG4 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink4d SEG4 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+
+xdiode8a SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8b SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8c SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8d SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8e SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8f SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8g SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xdiode8h SEG8 SEG8 VDIODE VDD sg13_hv_pmos w=1u l=2u
+xsink8a SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8b SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8c SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8d SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8e SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8f SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8g SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+xsink8h SEG8 IPA VSS VSS sg13_hv_nmos w=2u l=20u
+
+.ends bobra_diode_array

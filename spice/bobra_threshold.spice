@@ -1,0 +1,64 @@
+* BOBRA threshold stage
+
+.subckt bobra_threshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV
+
+* supply cut for the trip pair
+* The replica branch would carry microamperes from VDD while VR is parked, so both halves are cut.
+xcuttrip STRIP ENB_HV VDD VDD sg13_hv_pmos w=4u l=1u
+xcutreplica SREPLICA ENB_HV VDD VDD sg13_hv_pmos w=4u l=1u
+
+* trip pair, 96 diode units each
+* A rest current of 96 x Iu gives a load of 50 pA at K = 10, enough to trip within a millisecond.
+* 96/2 adds 0.34 pF to VF, inside the 1 pF budget.
+xtrip A VF STRIP VDD sg13_hv_pmos w=96u l=2u ng=8
+xreplica RMIRROR VR SREPLICA VDD sg13_hv_pmos w=96u l=2u ng=8
+
+* replica mirror, ratio K = 10
+* The load follows the replica, so a move of VDD common to VF and VR never trips the stage.
+xmirrorin RMIRROR RMIRROR VSS VSS sg13_hv_nmos w=10u l=10u ng=10
+xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
+
+* hysteresis leg, one more unit while tripped
+xhysteresis HLEG RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
+xhysteresisswitch A B HLEG VSS sg13_hv_nmos w=1u l=1u
+
+* idle clamps for power-down
+xclampmirror RMIRROR ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xclampa A EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+
+* bias from IS, 1 nA into a 10-unit input
+xbiasin IS IS VSS VSS sg13_hv_nmos w=10u l=10u ng=10
+xbiasclamp IS ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xbiasp PBIAS IS VSS VSS sg13_hv_nmos w=1u l=10u
+xbiaspdiode PBIAS PBIAS VDD VDD sg13_hv_pmos w=1u l=10u
+xbiaspclamp PBIAS EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+
+* first inverter, starved sink of 100 pA
+* 2/1 turns on about 0.35 V below VDD and leaks near 2 pA at 70 C, far below the sink.
+xinv1p B A VDD VDD sg13_hv_pmos w=2u l=1u
+xinv1n B IS VSS VSS sg13_hv_nmos w=1u l=10u
+xinv1clamp B ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+
+* wake stretcher
+* X falls at once on a trip and climbs back on 50 pA into about 0.17 pF, so WAKE stays high for
+* about 10 ms after VF has fallen. A 1000 V/s impact holds VF above the trip level for only 2 ms.
+xstretchpull X B VSS VSS sg13_hv_nmos w=1u l=1u
+xstretchsource X PBIAS VDD VDD sg13_hv_pmos w=1u l=20u
+xstretchcap X VSS cap_cmim w=10.7u l=10.7u
+xstretchclamp X EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+
+* second inverter, starved sink of 100 pA
+xinv2p Y X VDD VDD sg13_hv_pmos w=2u l=1u
+xinv2n Y IS VSS VSS sg13_hv_nmos w=1u l=10u
+xinv2clamp Y ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+
+* third inverter, starved source of 100 pA
+xinv3n Z Y VSS VSS sg13_hv_nmos w=1u l=1u
+xinv3p Z PBIAS VDD VDD sg13_hv_pmos w=1u l=10u
+xinv3clamp Z EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+
+* output inverter
+xoutp WAKE_HV Z VDD VDD sg13_hv_pmos w=1u l=0.5u
+xoutn WAKE_HV Z VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+.ends bobra_threshold
