@@ -3,6 +3,10 @@
 * macro netlist
 .include spice/bobra_channel.spice
 
+* tighter truncation error
+* The fast edges on PIE stop the default step control at the slow corner with a timestep too small.
+.option trtol=1
+
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

@@ -52,7 +52,7 @@ while rsel lt 2
 
     * stop at the first wake, or 9 ms after the top, before the ramp returns
     let stop = 0.4 + 1.5 / slope + 9m
-    stop when v(wake) gt halfvddl
+    stop when v(wake) gt $&halfvddl
     tran 10m $&stop
     meas tran early max v(wake) from=2m to=0.4
     let woke = v(wake)[length(time) - 1] gt halfvddl

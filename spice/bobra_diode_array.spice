@@ -11,8 +11,15 @@ xhead VDIODE ENB_HV VDD VDD sg13_hv_pmos w=2u l=1u
 * node at about 1.1 pF, so it settles in tens of microseconds.
 xinput IPA IPA VSS VSS sg13_hv_nmos w=100u l=5u ng=10
 
-* sink bias clamp in power-down
+* clamps for power-down
+* Every node between devices that are off is tied to VSS, so none floats on leakage alone.
+* The segment clamps are 0.3/20 like the park switch and leak about 25 fA at ff and 70 C.
 xclamp IPA ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xclampdiode VDIODE ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xclampseg1 SEG1 ENB_HV VSS VSS sg13_hv_nmos w=0.3u l=20u
+xclampseg2 SEG2 ENB_HV VSS VSS sg13_hv_nmos w=0.3u l=20u
+xclampseg4 SEG4 ENB_HV VSS VSS sg13_hv_nmos w=0.3u l=20u
+xclampseg8 SEG8 ENB_HV VSS VSS sg13_hv_nmos w=0.3u l=20u
 
 * segment select
 * Each segment keeps its cells alive on its own node, so a switch that is off sees almost no drain

@@ -35,7 +35,7 @@ xclampn NGATE ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 * xstartsense discharges it, so the start-up draws nothing once armed.
 xstartcharge START EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 xstartsense START NGATE VSS VSS sg13_hv_nmos w=8u l=4u
-xstartkick PGATE START SKICK VSS sg13_hv_nmos w=0.5u l=2u
-xstartenable SKICK EN_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xstartenable PGATE EN_HV SKICK VSS sg13_hv_nmos w=0.5u l=1u
+xstartkick SKICK START VSS VSS sg13_hv_nmos w=0.5u l=2u
 
 .ends bobra_reference

@@ -2,25 +2,34 @@
 
 .subckt bobra_threshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV
 
-* supply cut for the trip pair
-* The replica branch would carry microamperes from VDD while VR is parked, so both halves are cut.
-xcuttrip STRIP ENB_HV VDD VDD sg13_hv_pmos w=4u l=1u
-xcutreplica SREPLICA ENB_HV VDD VDD sg13_hv_pmos w=4u l=1u
-
 * trip pair, 96 diode units each
 * A rest current of 96 x Iu gives a load of 50 pA at K = 10, enough to trip within a millisecond.
 * 96/2 adds 0.34 pF to VF, inside the 1 pF budget.
-xtrip A VF STRIP VDD sg13_hv_pmos w=96u l=2u ng=8
-xreplica RMIRROR VR SREPLICA VDD sg13_hv_pmos w=96u l=2u ng=8
+xtrip DTRIP VF VDD VDD sg13_hv_pmos w=96u l=2u ng=8
+xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=96u l=2u ng=8
+
+* drain cut for the trip pair
+* With VR parked at VSS the replica device would carry microamperes, so both drains are cut in
+* power-down. Cutting the drains rather than the sources leaves no node floating.
+xcuttrip A ENB_HV DTRIP VDD sg13_hv_pmos w=4u l=1u
+xcutreplica RMIRROR ENB_HV DREPLICA VDD sg13_hv_pmos w=4u l=1u
 
 * replica mirror, ratio K = 10
 * The load follows the replica, so a move of VDD common to VF and VR never trips the stage.
 xmirrorin RMIRROR RMIRROR VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
 
+* replica floor, 20 pA from PBIAS
+* When VDD falls faster than the sinks can follow, both VF and VR currents collapse and the load
+* mirror lags behind the replica. This small pull-up then holds A high, so only a live replica trips.
+xfloor A PBIAS VDD VDD sg13_hv_pmos w=1u l=50u
+
 * hysteresis leg, one more unit while tripped
-xhysteresis HLEG RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
-xhysteresisswitch A B HLEG VSS sg13_hv_nmos w=1u l=1u
+* Its gate is switched between RMIRROR and VSS, so no node sits between two devices that are off.
+* X, low through the stretch, releases the gate clamp, so the leg stays on until X recovers.
+xhysteresis A HGATE VSS VSS sg13_hv_nmos w=1u l=10u
+xhysteresispass HGATE B RMIRROR VSS sg13_hv_nmos w=0.5u l=1u
+xhysteresisoff HGATE X VSS VSS sg13_hv_nmos w=0.5u l=1u
 
 * idle clamps for power-down
 xclampmirror RMIRROR ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
@@ -42,9 +51,11 @@ xinv1clamp B ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 * wake stretcher
 * X falls at once on a trip and climbs back on 50 pA into about 0.17 pF, so WAKE stays high for
 * about 10 ms after VF has fallen. A 1000 V/s impact holds VF above the trip level for only 2 ms.
+* The capacitor is a gate, not a cap_cmim. The cmim model's 55 mohm series resistor at a node
+* resting at VDD stalled ngspice in power-down at the slow corner.
 xstretchpull X B VSS VSS sg13_hv_nmos w=1u l=1u
 xstretchsource X PBIAS VDD VDD sg13_hv_pmos w=1u l=20u
-xstretchcap X VSS cap_cmim w=10.7u l=10.7u
+xstretchcap VSS X VSS VSS sg13_hv_nmos w=6u l=6u
 xstretchclamp X EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
 * second inverter, starved sink of 100 pA
