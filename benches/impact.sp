@@ -3,10 +3,6 @@
 * macro netlist
 .include spice/bobra_channel.spice
 
-* tighter truncation error
-* The fast edges on PIE stop the default step control at the slow corner with a timestep too small.
-.option trtol=1
-
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

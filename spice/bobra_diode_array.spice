@@ -7,8 +7,8 @@
 xhead VDIODE ENB_HV VDD VDD sg13_hv_pmos w=2u l=1u
 
 * sink mirror input
-* IPA of 1.04 nA against Iu of 5.2 pA needs 200 unit W/L. L of 5 um instead of 20 um keeps the gate
-* node at about 1.1 pF, so it settles in tens of microseconds.
+* 200 unit W/L takes 0.76 nA of IPA down to a few picoamperes a cell. L of 5 um instead of 20 um
+* keeps the gate node near 1.1 pF, so it settles within a millisecond at the slow corner.
 xinput IPA IPA VSS VSS sg13_hv_nmos w=100u l=5u ng=10
 
 * clamps for power-down
@@ -30,7 +30,7 @@ xselect4 VF VDD SEG4 VDD sg13_hv_pmos w=0.5u l=1u
 xselect8 VF RANGEB_HV SEG8 VDD sg13_hv_pmos w=0.5u l=1u
 
 * cells, one diode and one sink each
-* Diode unit 1/2 sits about 0.3 V below VDD at 5.2 pA and adds 4 fF to VF.
+* Diode unit 1/2 sits about 0.29 V below VDD at tt and adds 4 fF to VF.
 * Sink unit 2/20 has 40 um2 for about 4 percent on the range ratio at 0 C.
 * Every unit is its own instance so that each draws its own mismatch.
 xdiode1a SEG1 SEG1 VDIODE VDD sg13_hv_pmos w=1u l=2u

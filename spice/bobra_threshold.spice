@@ -3,7 +3,7 @@
 .subckt bobra_threshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV
 
 * trip pair, 96 diode units each
-* A rest current of 96 x Iu gives a load of 50 pA at K = 10, enough to trip within a millisecond.
+* A rest current of 96 x Iu, about 0.4 nA, gives a load near 40 pA, enough to trip within 2 ms.
 * 96/2 adds 0.34 pF to VF, inside the 1 pF budget.
 xtrip DTRIP VF VDD VDD sg13_hv_pmos w=96u l=2u ng=8
 xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=96u l=2u ng=8
@@ -16,10 +16,12 @@ xcutreplica RMIRROR ENB_HV DREPLICA VDD sg13_hv_pmos w=4u l=1u
 
 * replica mirror, ratio K = 10
 * The load follows the replica, so a move of VDD common to VF and VR never trips the stage.
+* The load sits at VDS near VDD and the input at 0.3 V, so drain-induced barrier lowering makes the
+* working ratio smaller, 6.1 at ff, 3.6 V, 70 C.
 xmirrorin RMIRROR RMIRROR VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
 
-* replica floor, 20 pA from PBIAS
+* replica floor, about 17 pA from PBIAS
 * When VDD falls faster than the sinks can follow, both VF and VR currents collapse and the load
 * mirror lags behind the replica. This small pull-up then holds A high, so only a live replica trips.
 xfloor A PBIAS VDD VDD sg13_hv_pmos w=1u l=50u
@@ -35,21 +37,21 @@ xhysteresisoff HGATE X VSS VSS sg13_hv_nmos w=0.5u l=1u
 xclampmirror RMIRROR ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xclampa A EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* bias from IS, 1 nA into a 10-unit input
+* bias from IS, 0.8 nA into a 10-unit input
 xbiasin IS IS VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xbiasclamp IS ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xbiasp PBIAS IS VSS VSS sg13_hv_nmos w=1u l=10u
 xbiaspdiode PBIAS PBIAS VDD VDD sg13_hv_pmos w=1u l=10u
 xbiaspclamp PBIAS EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* first inverter, starved sink of 100 pA
+* first inverter, starved sink of about 80 pA
 * 2/1 turns on about 0.35 V below VDD and leaks near 2 pA at 70 C, far below the sink.
 xinv1p B A VDD VDD sg13_hv_pmos w=2u l=1u
 xinv1n B IS VSS VSS sg13_hv_nmos w=1u l=10u
 xinv1clamp B ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
 * wake stretcher
-* X falls at once on a trip and climbs back on 50 pA into about 0.17 pF, so WAKE stays high for
+* X falls at once on a trip and climbs back on about 40 pA into its gate capacitance, so WAKE stays high for
 * about 10 ms after VF has fallen. A 1000 V/s impact holds VF above the trip level for only 2 ms.
 * The capacitor is a gate, not a cap_cmim. The cmim model's 55 mohm series resistor at a node
 * resting at VDD stalled ngspice in power-down at the slow corner.
@@ -58,12 +60,12 @@ xstretchsource X PBIAS VDD VDD sg13_hv_pmos w=1u l=20u
 xstretchcap VSS X VSS VSS sg13_hv_nmos w=6u l=6u
 xstretchclamp X EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* second inverter, starved sink of 100 pA
+* second inverter, starved sink of about 80 pA
 xinv2p Y X VDD VDD sg13_hv_pmos w=2u l=1u
 xinv2n Y IS VSS VSS sg13_hv_nmos w=1u l=10u
 xinv2clamp Y ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
-* third inverter, starved source of 100 pA
+* third inverter, starved source of about 80 pA
 xinv3n Z Y VSS VSS sg13_hv_nmos w=1u l=1u
 xinv3p Z PBIAS VDD VDD sg13_hv_pmos w=1u l=10u
 xinv3clamp Z EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u

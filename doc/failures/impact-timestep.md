@@ -11,6 +11,7 @@ solution could not follow.
 
 ## Fix
 
-The impact deck sets trtol=1. The run then takes about 100 s of CPU time at the slow corner and
+Every simulation runs with trtol=1, set once in signoff/bobra.toml. A mismatch sample of the
+threshold bench stopped the same way at tt, at the moment of a trip, and passed with it. The run then takes about 100 s of CPU time at the slow corner and
 passes. reltol=1e-4 did not help there, and maxord=2 failed the same way. A shunt on every node did
 help, and was refused because it adds leakage to VF.
