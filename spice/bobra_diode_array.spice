@@ -7,7 +7,7 @@
 xhead VDIODE ENB_HV VDD VDD sg13_hv_pmos w=2u l=1u
 
 * sink mirror input
-* 200 unit W/L takes 0.76 nA of IPA down to a few picoamperes a cell. L of 5 um instead of 20 um
+* 200 unit W/L takes 0.8 nA of IPA down to a few picoamperes a cell. L of 5 um instead of 20 um
 * keeps the gate node near 1.1 pF, so it settles within a millisecond at the slow corner.
 xinput IPA IPA VSS VSS sg13_hv_nmos w=100u l=5u ng=10
 

@@ -2,28 +2,28 @@
 
 .subckt bobra_reference VDD VSS EN_HV ENB_HV IPA IS
 
-* beta multiplier core, about 7.5 nA a branch at tt
+* beta multiplier core, about 8 nA a branch at tt
 * 8/4 and 8 x 8/4 keep both devices in weak inversion, so I = n UT ln(8) / R.
 xcore1 NGATE NGATE VSS VSS sg13_hv_nmos w=8u l=4u
 xcore2 PGATE NGATE NRES VSS sg13_hv_nmos w=64u l=4u ng=8
 xcore3 PGATE PGATE VDD VDD sg13_hv_pmos w=10u l=8u ng=5
 xcore4 NGATE PGATE VDD VDD sg13_hv_pmos w=10u l=8u ng=5
 
-* core resistor, about 6.9 Mohm of rhigh in ten pieces
-xres1 NRES R1 VSS rhigh w=0.5u l=235u
-xres2 R1 R2 VSS rhigh w=0.5u l=235u
-xres3 R2 R3 VSS rhigh w=0.5u l=235u
-xres4 R3 R4 VSS rhigh w=0.5u l=235u
-xres5 R4 R5 VSS rhigh w=0.5u l=235u
-xres6 R5 R6 VSS rhigh w=0.5u l=235u
-xres7 R6 R7 VSS rhigh w=0.5u l=235u
-xres8 R7 R8 VSS rhigh w=0.5u l=235u
-xres9 R8 R9 VSS rhigh w=0.5u l=235u
-xres10 R9 VSS VSS rhigh w=0.5u l=235u
+* core resistor, about 6.5 Mohm of rhigh in ten pieces
+xres1 NRES R1 VSS rhigh w=0.5u l=220u
+xres2 R1 R2 VSS rhigh w=0.5u l=220u
+xres3 R2 R3 VSS rhigh w=0.5u l=220u
+xres4 R3 R4 VSS rhigh w=0.5u l=220u
+xres5 R4 R5 VSS rhigh w=0.5u l=220u
+xres6 R5 R6 VSS rhigh w=0.5u l=220u
+xres7 R6 R7 VSS rhigh w=0.5u l=220u
+xres8 R7 R8 VSS rhigh w=0.5u l=220u
+xres9 R8 R9 VSS rhigh w=0.5u l=220u
+xres10 R9 VSS VSS rhigh w=0.5u l=220u
 
-* output mirrors, one core unit of 2/8 is 1.5 nA
-* IPA feeds the two diode arrays, 0.76 nA each. IS, 0.8 nA, biases the threshold stage.
-* The core resistor sets the low-range threshold, about 0.86 V/s at tt.
+* output mirrors, one core unit of 2/8 is 1.6 nA
+* IPA feeds the two diode arrays, 0.8 nA each. IS, 0.9 nA, biases the threshold stage.
+* The core resistor sets the low-range threshold, about 0.87 V/s at tt.
 xoutpa IPA PGATE VDD VDD sg13_hv_pmos w=2u l=8u
 xoutis IS PGATE VDD VDD sg13_hv_pmos w=1u l=8u
 

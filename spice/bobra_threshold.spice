@@ -2,11 +2,12 @@
 
 .subckt bobra_threshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV
 
-* trip pair, 96 diode units each
-* A rest current of 96 x Iu, about 0.4 nA, gives a load near 40 pA, enough to trip within 2 ms.
-* 96/2 adds 0.34 pF to VF, inside the 1 pF budget.
-xtrip DTRIP VF VDD VDD sg13_hv_pmos w=96u l=2u ng=8
-xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=96u l=2u ng=8
+* trip pair, 144 diode units each
+* A rest current of 144 x Iu, about 0.6 nA, gives a load near 60 pA, so a 1000 V/s impact trips
+* the stage within its 2 ms above the trip level at the slow corner. 144/2 adds 0.5 pF to VF,
+* inside the 1 pF budget.
+xtrip DTRIP VF VDD VDD sg13_hv_pmos w=144u l=2u ng=12
+xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=144u l=2u ng=12
 
 * drain cut for the trip pair
 * With VR parked at VSS the replica device would carry microamperes, so both drains are cut in
@@ -21,10 +22,10 @@ xcutreplica RMIRROR ENB_HV DREPLICA VDD sg13_hv_pmos w=4u l=1u
 xmirrorin RMIRROR RMIRROR VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
 
-* replica floor, about 17 pA from PBIAS
+* replica floor, about 9 pA from PBIAS
 * When VDD falls faster than the sinks can follow, both VF and VR currents collapse and the load
 * mirror lags behind the replica. This small pull-up then holds A high, so only a live replica trips.
-xfloor A PBIAS VDD VDD sg13_hv_pmos w=1u l=50u
+xfloor A PBIAS VDD VDD sg13_hv_pmos w=1u l=100u
 
 * hysteresis leg, one more unit while tripped
 * Its gate is switched between RMIRROR and VSS, so no node sits between two devices that are off.
@@ -37,16 +38,16 @@ xhysteresisoff HGATE X VSS VSS sg13_hv_nmos w=0.5u l=1u
 xclampmirror RMIRROR ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xclampa A EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* bias from IS, 0.8 nA into a 10-unit input
+* bias from IS, 0.9 nA into a 10-unit input
 xbiasin IS IS VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xbiasclamp IS ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xbiasp PBIAS IS VSS VSS sg13_hv_nmos w=1u l=10u
 xbiaspdiode PBIAS PBIAS VDD VDD sg13_hv_pmos w=1u l=10u
 xbiaspclamp PBIAS EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* first inverter, starved sink of about 80 pA
-* 2/1 turns on about 0.35 V below VDD and leaks near 2 pA at 70 C, far below the sink.
-xinv1p B A VDD VDD sg13_hv_pmos w=2u l=1u
+* first inverter, starved sink of about 90 pA
+* 4/1 turns on about 0.3 V below VDD and leaks near 4 pA at 70 C, far below the sink.
+xinv1p B A VDD VDD sg13_hv_pmos w=4u l=1u
 xinv1n B IS VSS VSS sg13_hv_nmos w=1u l=10u
 xinv1clamp B ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
@@ -60,12 +61,12 @@ xstretchsource X PBIAS VDD VDD sg13_hv_pmos w=1u l=20u
 xstretchcap VSS X VSS VSS sg13_hv_nmos w=6u l=6u
 xstretchclamp X EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* second inverter, starved sink of about 80 pA
+* second inverter, starved sink of about 90 pA
 xinv2p Y X VDD VDD sg13_hv_pmos w=2u l=1u
 xinv2n Y IS VSS VSS sg13_hv_nmos w=1u l=10u
 xinv2clamp Y ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
-* third inverter, starved source of about 80 pA
+* third inverter, starved source of about 90 pA
 xinv3n Z Y VSS VSS sg13_hv_nmos w=1u l=1u
 xinv3p Z PBIAS VDD VDD sg13_hv_pmos w=1u l=10u
 xinv3clamp Z EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u

@@ -1,0 +1,22 @@
+# Timestep too small at a trip
+
+The first whole `signoff run` lost four runs to "Timestep too small": the fast impact at ff, 3.6 V,
+70 C, the plain threshold run at tt, three mismatch samples at ss, and the supply bench at the
+moment of enable at 70 C. The node named was xchan.xshift.wakelowb, PIE, or an ESD diode.
+
+## Cause
+
+Nodes such as the input of the WAKE down-shifter carry only the gate capacitance of a small core
+inverter. When a trip sends a fast edge through them, Newton fails to converge even at femtosecond
+steps. Which run fails depends on rounding: a 2 fF load on any of several nodes let the impact run
+pass.
+
+## Fix
+
+Every simulation adds 10 fF from each node to ground (ngspice's cshunt, set once in
+signoff/bobra.toml), a floor under the estimated wire loads that adds no leakage. With 1 fF the
+three failing decks that were run again (the impact at ff, the threshold at tt and the supply bench
+at 70 C) passed, but the next whole run still lost the plain threshold run and one mismatch sample at
+ss, 3.0 V, 0 C on the same node. That plain run passed with 10 fF, and also with 5 fF on the
+down-shifter's node alone or with longer core devices after it. Raising itl4 to 100 did not help.
+When a block is drawn, its extracted capacitance comes on top of this floor.
