@@ -81,10 +81,11 @@ Second review
      - A 1000 V/s impact that returns as fast holds VF above the trip level for about 2 ms. A stage
        with 20 pA of load cannot trip in time, and a 2 ms WAKE covers only two 1 kHz samples.
      - high
-     - The stage load is 50 pA at tt and a wake stretcher holds WAKE for about 10 ms after VF falls.
-     - impact bench on both ranges (impact_fast, impact_wake_width). Schematic, 2026-12-21: WAKE
-       lasts 13.8 ms at tt and 17.3 ms at slow. At slow the trip comes 1.8 ms after the impact
-       starts, so its margin is small.
+     - The trip pair carries 144 diode units, so the stage load is near 60 pA at tt, and a wake
+       stretcher holds WAKE for about 10 ms after VF falls.
+     - impact bench on both ranges (impact_fast, impact_wake_width). Schematic, 2026-12-21, slow
+       corner: WAKE lasts 16 ms, but it rises 2.0 ms after the impact starts, so the trip has
+       little margin there. The 0.1 ms trip delay that the review proposed is not met.
    * - 9
      - VDD falls 0.2 V in 10 ms with the patch still. VF is held by Cc, so VDD - VF shrinks as if
        the input rose at 20 V/s, and the stage trips.
@@ -96,6 +97,6 @@ Second review
      - At ff, 3.6 V, 70 C, VDD - VF at rest is only 0.155 V. The 0.2 V fall collapses both the VF
        and the VR currents, the load mirror on A lags behind the replica, and the stage tripped.
      - high
-     - A 20 pA pull-up on A from the bias holds the stage idle while the replica current is gone,
-       so only a live replica can trip it.
+     - A pull-up of about 9 pA on A from the bias holds the stage idle while the replica current
+       is gone, so only a live replica can trip it.
      - rail bench at the fast corner. Found in simulation, not by a reviewer.

@@ -10,17 +10,18 @@ xrangep RANGELOWB RANGE VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
 xrangen RANGELOWB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * EN up-shifter
-* Pull-downs of 4/0.5 at 1.08 V gate drive overcome the 0.3/2 cross-coupled loads at 3.6 V.
+* Pull-downs of 4/0.5 at 1.08 V gate drive overcome the 0.5/1 cross-coupled loads at 3.6 V.
+* Loads of 0.3/2 left EN_HV so weak that ngspice lost a slow-corner run at a trip.
 xenpull1 ENB_HV EN VSS VSS sg13_hv_nmos w=4u l=0.5u
 xenpull2 EN_HV ENLOWB VSS VSS sg13_hv_nmos w=4u l=0.5u
-xenload1 ENB_HV EN_HV VDD VDD sg13_hv_pmos w=0.3u l=2u
-xenload2 EN_HV ENB_HV VDD VDD sg13_hv_pmos w=0.3u l=2u
+xenload1 ENB_HV EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+xenload2 EN_HV ENB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
 * RANGE up-shifter
 xrangepull1 RANGEB_HV RANGE VSS VSS sg13_hv_nmos w=4u l=0.5u
 xrangepull2 RANGE_HV RANGELOWB VSS VSS sg13_hv_nmos w=4u l=0.5u
-xrangeload1 RANGEB_HV RANGE_HV VDD VDD sg13_hv_pmos w=0.3u l=2u
-xrangeload2 RANGE_HV RANGEB_HV VDD VDD sg13_hv_pmos w=0.3u l=2u
+xrangeload1 RANGEB_HV RANGE_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+xrangeload2 RANGE_HV RANGEB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
 * WAKE down-shifter
 * Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates.

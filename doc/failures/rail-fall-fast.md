@@ -13,6 +13,6 @@ device, and A fell.
 
 ## Fix
 
-A pull-up of 20 pA from PBIAS on A. A live replica carries 0.5 nA or more and overrides it, so the
+A pull-up of 20 pA from PBIAS on A, later cut to about 9 pA when the trip pair grew to 144 units. A live replica carries 0.5 nA or more and overrides it, so the
 threshold moves by a few percent. A collapsed replica cannot, so the stage stays idle. The rail
 bench (rows rail_fall_quiet and rail_rise_quiet) covers it at every corner.

@@ -20,3 +20,12 @@ at 70 C) passed, but the next whole run still lost the plain threshold run and o
 ss, 3.0 V, 0 C on the same node. That plain run passed with 10 fF, and also with 5 fF on the
 down-shifter's node alone or with longer core devices after it. Raising itl4 to 100 did not help.
 When a block is drawn, its extracted capacitance comes on top of this floor.
+
+The whole run after that lost two more runs at ss, 3.0 V, 0 C, this time on PIE at the moment of a
+trip. The failing channel deck passed with vntol raised from 1 uV to 10 uV, and also with the ESD
+diodes taken off PIE. Every simulation now runs with vntol=1e-5. Ten microvolts is far below the
+80 mV that VF moves to trip, and abstol stays at 1e-15 A.
+
+The next whole run lost the plain threshold run at ss, 3.0 V, 0 C on EN_HV, again at a trip. The
+up-shifters' cross-coupled loads were 0.3/2 um, so EN_HV sat on a weak latch. With loads of 0.5/1 um
+the same deck passed, with the low-range threshold at 0.528 V/s.
