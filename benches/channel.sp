@@ -14,7 +14,9 @@ vramp ramp 0 pwl(0 0
 + {tb} 0 {tb+0.75} 1.5 {tb+0.76} 0
 + {tc} 0 {tc+0.3} 1.5 {tc+0.31} 0
 + {td} 0 {td+0.075} 1.5 {td+0.085} 0)
-cpiezo ramp pie 25.2n
+* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+cpiezo ramp lead 25.2n
+rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv

@@ -10,7 +10,9 @@ vddl vddl 0 {vddl}
 * 1.5 V impacts at 1000 V/s that return as fast, one on each range
 .param ta=0.5 tswitch=1 tb=1.5 tend=1.6
 vramp ramp 0 pwl(0 0 {ta} 0 {ta+1.5m} 1.5 {ta+3m} 0 {tb} 0 {tb+1.5m} 1.5 {tb+3m} 0)
-cpiezo ramp pie 25.2n
+* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+cpiezo ramp lead 25.2n
+rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv

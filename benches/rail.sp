@@ -10,8 +10,9 @@ vdd vdd 0 pwl(0 {vtop} {tfall1} {vtop} {tfall1+10m} {vbottom} {trise1} {vbottom}
 + {tfall2} {vtop} {tfall2+10m} {vbottom} {trise2} {vbottom} {trise2+10m} {vtop})
 vddl vddl 0 {vddl}
 
-* piezo patch at rest, its clamps on the same rail
-cpiezo 0 pie 25.2n
+* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+cpiezo 0 lead 25.2n
+rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv

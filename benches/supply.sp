@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 vddesd vddesd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* piezo patch at rest
-cpiezo 0 pie 25.2n
+* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+cpiezo 0 lead 25.2n
+rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vddesd pie 0 diodevdd_2kv
 xesdlow vddesd pie 0 diodevss_2kv

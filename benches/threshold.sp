@@ -11,7 +11,9 @@ vddl vddl 0 {vddl}
 * The ramp starts 0.4 s after enable, when VF and VR have come within a few millivolts of rest.
 .param slope=1 start=0.4
 vramp ramp 0 pwl(0 0 {start} 0 {start+1.5/slope} 1.5 {start+1.5/slope+10m} 0)
-cpiezo ramp pie 25.2n
+* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+cpiezo ramp lead 25.2n
+rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv

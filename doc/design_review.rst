@@ -100,3 +100,46 @@ Second review
      - A pull-up of about 9 pA on A from the bias holds the stage idle while the replica current
        is gone, so only a live replica can trip it.
      - rail bench at the fast corner. Found in simulation, not by a reviewer.
+
+Review of the changes
+---------------------
+
+The changed plan (replica path, ratio stage, stretcher, segment pass switches) was reviewed by a
+reviewer who had no part in it and got only the requirements and the plan. The reviewer built a
+schematic model of the plan's sizes in ngspice, with sizes of their own where the plan gave none,
+and worked the cases below. The design has moved since: the trip pair is 144 units, not 96, and a
+replica floor of about 9 pA sits on A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Impacts much faster than 1000 V/s. A falls only at the load current, so the stage trips
+       within the time that VF stays above VR only up to about 5000 V/s at tt and 2000 V/s at ss
+       in the reviewer's model.
+     - high
+     - Not fixed yet. The reviewer proposes a cascode on the trip device, so that A carries less
+       capacitance, and a regenerative first stage.
+     - not covered. An impact sweep up to 10^4 V/s at the slow corner is on the pending list.
+   * - 12
+     - A 0.2 V fall of VDD in 10 ms at ff and 27 C, 3.3 V or 3.6 V, on the low range. Gate-induced
+       drain leakage of the replica device, whose drain sits near 0.25 V, adds 0.13 to 0.42 nA to
+       the replica current that does not collapse with the fall, so the load on A stays above the
+       trip current.
+     - high
+     - Not fixed yet. The reviewer proposes matched cascodes on both devices of the trip pair, so
+       that both drains sit near VDD.
+     - the rail bench passes at the locked fast corner (ff, 3.6 V, 70 C). The crossings at ff and
+       27 C or 0 C are not run yet, and are on the pending list.
+
+Cases that the reviewer worked and found sound: a 1000 V/s impact wakes at tt and at ss; a 0.2 V fall
+at tt and 27, 50 or 70 C gives no wake, with VF - VR inside 1 mV; idle nodes hold against leakage at
+ff, 70 C, 3.6 V; enable stays quiet at ff, 70 C; a RANGE change moves VF and VR alike by about
+1.4 mV; the stretch is at least 4.6 ms at ff, 70 C, 3.0 V; replica diode mismatch adds about
+1.7 percent to the low-range threshold.

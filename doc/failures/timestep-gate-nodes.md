@@ -29,3 +29,9 @@ diodes taken off PIE. Every simulation now runs with vntol=1e-5. Ten microvolts 
 The next whole run lost the plain threshold run at ss, 3.0 V, 0 C on EN_HV, again at a trip. The
 up-shifters' cross-coupled loads were 0.3/2 um, so EN_HV sat on a weak latch. With loads of 0.5/1 um
 the same deck passed, with the low-range threshold at 0.528 V/s.
+
+The run after that lost the impact at tt on PIE, 0.5 ms into the 1000 V/s edge. PIE was tied to the
+ideal ramp source through the patch's 25.2 nF alone, so at femtosecond steps the node's admittance
+had no bound. The bench patch now has 100 ohm of electrode and lead resistance in series. Its time
+constant of 2.5 us shifts a 1000 V/s edge by 2.5 mV. The failing deck passed with it, with 100 ohm
+and with 1 kohm.
