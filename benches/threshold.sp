@@ -30,6 +30,7 @@ xchan vdd vddl 0 pie en range wake bobra_channel
 xload wakeb wake vddl 0 sg13g2_inv_1
 
 .csparam halfvddl={vddl/2}
+.csparam tripdvdd={vdd-0.2}
 
 .control
 set num_threads=1
@@ -52,12 +53,16 @@ while rsel lt 2
     alterparam slope = $&slope
     reset
 
-    * stop at the first wake, or 9 ms after the top, before the ramp returns
+    * stop at the trip, or 9 ms after the top, before the ramp returns
+    * The trip is taken where A, the trip stage's output, has fallen 0.2 V below VDD. A moves only
+    * once the trip device carries less than its load, and the wake chain after it then follows
+    * unconditionally. Stopping there ends a trial before the chain's fast edges, where ngspice can
+    * stall. The ramps and channel benches judge WAKE itself.
     let stop = 0.4 + 1.5 / slope + 9m
-    stop when v(wake) gt $&halfvddl
+    stop when v(xchan.xthreshold.a) lt $&tripdvdd
     tran 10m $&stop
     meas tran early max v(wake) from=2m to=0.4
-    let woke = v(wake)[length(time) - 1] gt halfvddl
+    let woke = v(xchan.xthreshold.a)[length(time) - 1] lt tripdvdd
     if early gt halfvddl
       echo "wake before the ramp at slope $&slope"
       quit 1

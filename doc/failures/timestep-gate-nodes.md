@@ -35,3 +35,9 @@ ideal ramp source through the patch's 25.2 nF alone, so at femtosecond steps the
 had no bound. The bench patch now has 100 ohm of electrode and lead resistance in series. Its time
 constant of 2.5 us shifts a 1000 V/s edge by 2.5 mV. The failing deck passed with it, with 100 ohm
 and with 1 kohm.
+
+The clean-clone CI run after that lost two mismatch samples of the threshold bench at ss, on the
+lead node and on the down-shifter's output. Two changes followed, and both samples then passed.
+The down-shifter is now an hv inverter with a core latch, so no VDDL-side gate swings to 3.3 V, and
+its output inverter has core devices of 1 um length. The threshold bench ends a trial where A has
+fallen 0.2 V below VDD, before the wake chain switches, instead of at WAKE.
