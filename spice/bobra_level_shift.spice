@@ -24,20 +24,10 @@ xrangeload1 RANGEB_HV RANGE_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 xrangeload2 RANGE_HV RANGEB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
 * WAKE down-shifter
-* An hv inverter makes the complement, and hv nMOS pull-downs set a core latch on VDDL, so no gate
-* on the VDDL side sees 3.3 V. ngspice stalled at trips on the output of the thick-oxide inverter
-* on VDDL that stood here, whose pMOS gate swung to 3.3 V over a grounded drain.
-xwakeinvp WAKEB_HV WAKE_HV VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-xwakeinvn WAKEB_HV WAKE_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-xwakepull1 WAKELOWB WAKE_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
-xwakepull2 WAKELOW WAKEB_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
-xwakeload1 WAKELOWB WAKELOW VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u
-xwakeload2 WAKELOW WAKELOWB VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u
-
-* WAKE output inverter
-* L of 1 um slows the edges to about a nanosecond, plenty for a signal sampled at 1 kHz. Picosecond
-* edges forced ngspice into steps at which the patch's 25.2 nF swamped the rest of the matrix.
-xwakeoutp WAKE WAKELOWB VDDL VDDL sg13_lv_pmos w=1u l=1u
-xwakeoutn WAKE WAKELOWB VSS VSS sg13_lv_nmos w=0.5u l=1u
+* Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates.
+xwakep WAKELOWB WAKE_HV VDDL VDDL sg13_hv_pmos w=1u l=0.5u
+xwaken WAKELOWB WAKE_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xwakeoutp WAKE WAKELOWB VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xwakeoutn WAKE WAKELOWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends bobra_level_shift

@@ -37,7 +37,8 @@ constant of 2.5 us shifts a 1000 V/s edge by 2.5 mV. The failing deck passed wit
 and with 1 kohm.
 
 The clean-clone CI run after that lost two mismatch samples of the threshold bench at ss, on the
-lead node and on the down-shifter's output. Two changes followed, and both samples then passed.
-The down-shifter is now an hv inverter with a core latch, so no VDDL-side gate swings to 3.3 V, and
-its output inverter has core devices of 1 um length. The threshold bench ends a trial where A has
-fallen 0.2 V below VDD, before the wake chain switches, instead of at WAKE.
+lead node and on the down-shifter's output. The threshold bench now ends a trial where A has fallen
+0.2 V below VDD, before the wake chain switches, instead of at WAKE, and both samples then passed.
+A down-shifter built as an hv inverter and a core latch, with 1 um core devices at its output, was
+tried at the same time. The CI run with it lost the ramps, channel and impact runs at the release
+of a wake, where Z rises slowly through the output inverter, so it was taken out again.
