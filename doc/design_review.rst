@@ -3,7 +3,8 @@ BOBRA design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand from the kit's model files and ran no simulation. A second review of the plan added
-two cases, and the changes that answer them were reviewed again in the same way. The table keeps
+two cases, and the changes that answer them were reviewed again by a reviewer who had no part in
+them. The table keeps
 each failing case, the fix or the reason for none, and the test or run that covers it. Rows named
 in the last column are rows of ``signoff/bobra.toml``, run by ``signoff run`` in CI.
 
@@ -30,16 +31,17 @@ First review
      - The sink gate settles with tau = C nUT / IPA. With IPA near Iu it takes 4 to 27 ms at the
        slow corner, so the sinks are weak at 2 ms and a 0.5 V/s ramp wakes.
      - high
-     - IPA is 1.04 nA a array into a mirror input of 200 unit W/L at L = 5 um. armed_ms is the later
-       of the core current and the sink gate reaching their final values.
-     - startup bench (startup_time). Schematic, 2026-12-21: 0.49 ms at tt, 0.93 ms at slow,
-       0.18 ms at fast
+     - IPA is about 0.8 nA a array into a mirror input of 200 unit W/L at L = 5 um. armed_ms is the
+       later of the core current and the sink gate reaching their final values.
+     - startup bench (startup_time). Schematic, CI run of 2026-12-21: 0.49 ms at tt, 0.93 ms at
+       slow, 0.13 ms at fast
    * - 3
      - The threshold equation overstated S_th by 7 percent, leaving 7.6 percent to the 0.5 V/s row
        at the slow corner.
      - medium
-     - S_th = (1 - 1/K) Ib / Cc. The reference resistor was set so that the typical threshold lands
-       at 0.93 V/s.
+     - S_th = (1 - 1/K) Ib / Cc. The reference resistor was set so that the 0.5 V/s ramps at the
+       slow corner and the 2 V/s ramps at the fast corner keep equal margins, about 6 percent. The
+       typical threshold then lands at 0.865 V/s.
      - threshold bench (threshold_low, threshold_spread), ramps and channel benches at every corner
    * - 4
      - A 1 Gohm piezo leakage lowers every slope by 0.055 V/s and pulls the ratio to 9.2 to 9.7.
@@ -83,9 +85,10 @@ Second review
      - high
      - The trip pair carries 144 diode units, so the stage load is near 60 pA at tt, and a wake
        stretcher holds WAKE for about 10 ms after VF falls.
-     - impact bench on both ranges (impact_fast, impact_wake_width). Schematic, 2026-12-21, slow
-       corner: WAKE lasts 16 ms, but it rises 2.0 ms after the impact starts, so the trip has
-       little margin there. The 0.1 ms trip delay that the review proposed is not met.
+     - impact bench on both ranges (impact_fast, impact_wake_width). Schematic, 2026-12-21: the
+       shortest WAKE is 10.6 ms, at fast. In a slow-corner run before the CI run, WAKE rose 2.0 ms
+       after the impact started, so the trip has little margin there. The 0.1 ms trip delay that
+       the review proposed is not met.
    * - 9
      - VDD falls 0.2 V in 10 ms with the patch still. VF is held by Cc, so VDD - VF shrinks as if
        the input rose at 20 V/s, and the stage trips.

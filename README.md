@@ -3,7 +3,7 @@
 BOBRA is a strain-rate wake-up macro for IHP SG13G2 on the always-on 3.3 V rail. A piezoelectric
 patch drives its input through the patch's own 25.2 nF. The macro raises WAKE, a 1.2 V logic
 signal, when the input rises faster than a programmed slope, near 1 V/s or near 10 V/s as the
-RANGE pin selects, and it draws about 21 nA while armed.
+RANGE pin selects, and it draws about 19 nA while armed.
 
 ## Design
 
@@ -22,8 +22,10 @@ matching of the sinks.
 A replica node VR has its own Cc, with its bottom plates on VSS, and its own diode array with the
 same selection. The threshold stage compares VF with VR rather than with a fixed current, so a move
 of VDD, which VF and VR see alike, never wakes the host. The stage trips when the current of its
-trip device on VF falls below 1/K of the current of an equal device on VR. A stretcher then holds
-WAKE high for about 10 ms, so that a short, fast impact is still seen by a 1 kHz counter.
+trip device on VF falls below 1/K of the current of an equal device on VR, with K = 10 by the mirror
+ratio. A pull-up of about 9 pA on the stage output holds the stage idle whenever the replica
+current collapses, as it does when VDD falls faster than the sinks can follow. A stretcher then
+holds WAKE high for about 10 ms, so that a short, fast impact is still seen by a 1 kHz counter.
 
     PIE --||-- VF ---------------------+------------------------------+
           Cc   |                       |                              |
@@ -59,35 +61,44 @@ nets between blocks, one group for each leaf.
 
 | Block | Contents |
 |---|---|
-| bobra_reference | weak-inversion beta multiplier on rhigh, start-up, power-down clamps, IPA (2.08 nA) and IS (1 nA) |
+| bobra_reference | weak-inversion beta multiplier on rhigh, start-up, power-down clamps, IPA (1.6 nA) and IS (0.9 nA) |
 | bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch |
 | bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node behind a pass switch, diode header, sink mirror input |
-| bobra_threshold | trip pair on VF and VR, replica mirror load with K = 10, hysteresis, replica floor, starved inverters, wake stretcher |
+| bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis, replica floor, starved inverters, wake stretcher |
 | bobra_level_shift | up-shifters for EN and RANGE, down-shifter for WAKE |
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, run by `signoff sim` on 2026-12-21
-with the bench model of the specification. None comes from an extracted layout yet, because no block
-is drawn.
+All figures come from the clean-clone CI run of `signoff run signoff/bobra.toml` on 2026-12-21, on
+the schematic with estimated wire loads and the bench model below. None comes from an extracted
+layout, because no block is drawn yet. The range ratio gives the least and greatest of 10 mismatch
+samples at each corner. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with resistors and
+capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 
-| Row | Limit | tt, 3.3 V, 27 C | ss, 3.0 V, 0 C | ff, 3.6 V, 70 C |
+| Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.935 | 0.565 | not run |
-| High-range threshold (V/s) | | 9.31 | 5.61 | not run |
-| Range ratio, plain run | 8 to 12 | 9.95 | 9.94 | not run |
-| Ramps: enable, 0.5 V/s, 2 V/s wakes | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 |
-| Channel, right decisions of four | 4 | 4 | 4 | 4 |
-| Enable to armed (ms) | at most 2 | 0.49 | 0.93 | 0.18 |
-| Armed current (nA) | at most 200 at tt | 20.6 | | 35.9 |
-| Power-down current (nA) | at most 10 at tt | 0.007 | | 0.30 |
-| Power-down current at 70 C (nA) | stretch, at most 30 | 0.053 | | 0.30 |
-| Fast impacts that wake, of two | 2 | 2 | 2 | |
-| VDD steps of 0.2 V that wake, of four | 0 | 0 | | 0 |
+| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.865 | 0.526 | 1.869 |
+| High-range threshold, plain run (V/s) | | 8.68 | 5.23 | 17.6 |
+| Range ratio, 10 samples | 8 to 12 | 9.38 to 10.38 | 9.20 to 10.28 | 8.94 to 9.66 |
+| Threshold spread, stretch (V/s) | 0.7 to 1.4 | 0.865 | 0.526, missed | 1.869, missed |
+| Wakes on enable, on three 0.5 V/s ramps, on three 2 V/s ramps | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 |
+| Right decisions of four impacts over both ranges | 4 | 4 | 4 | 4 |
+| Enable to armed (ms) | at most 2 | 0.49 | 0.93 | 0.13 |
+| Reference current at enable (percent of final) | at most 1 | 0.00 | 0.00 | 0.15 |
+| Armed current (nA) | at most 200 at tt | 19.1 | | |
+| Power-down current (nA) | at most 10 at tt | 0.0075 | | |
+| Power-down current at 70 C, stretch (nA) | at most 30 | 0.055 | 0.016 | 0.40 |
+| Fast impacts that wake, of two | 2 | 2 | 2 | 2 |
+| Shortest WAKE pulse of a fast impact (ms) | at least 5 | 13.6 | 15.2 | 10.6 |
+| VDD falls and rises of 0.2 V that wake, of four | 0 | 0 | 0 | 0 |
 
-The thresholds, ramps, channel and start-up figures at tt, slow and fast were taken before the
-last changes to the threshold stage (the replica floor, the drain cut and the gate capacitor). The
-CI run of `signoff run` gives the current figures with mismatch, in build/signoff/bobra/.
+The low-range threshold is centred so that the 0.5 V/s ramps at ss and the 2 V/s ramps at ff each
+keep about 6 percent. That margin is thin, and the stretch row misses at both extremes. The
+temperature coefficient of rhigh and the corners of cmim set most of the spread, and the production
+trim of the discharge bias is where it is meant to close.
+
+The last line of that run was SIGNOFF OPEN. Every failure is on signoff/pending: the rows of the
+model, the counter and its flow, which are not built yet.
 
 ## Running it
 
@@ -105,3 +116,25 @@ and this runs every test, the netlist rules and `signoff run` on each configurat
     make test
 
 `make bench BENCH=threshold CORNER=slow` runs one bench at one corner while you design.
+
+## Benches
+
+The benches under benches/ are plain ngspice decks that include spice/bobra_channel.spice. The
+piezo patch is a ramp source behind 25.2 nF and 100 ohm of electrodes and leads, with 100 Gohm of
+leakage and the kit's pad clamps from PIE to both rails. EN and RANGE come from kit inverters on
+VDDL, and WAKE drives a kit inverter. A test ramp rises 1.5 V at its slope, returns in 10 ms and
+rests 1 s.
+
+| Bench | What it does |
+|---|---|
+| threshold | bisects the slowest waking ramp on each range to 0.5 percent, each trial from EN low |
+| ramps | enable, three ramps at 0.5 V/s and three at 2 V/s on the low range |
+| channel | 0.5 and 2 V/s on the low range, RANGE high while armed, 5 and 20 V/s on the high range |
+| startup | enable to armed, from zero current |
+| supply | power-down current on both ranges, then armed current on both |
+| impact | a 1000 V/s impact that returns as fast, on each range |
+| rail | a 0.2 V fall and rise of VDD in 10 ms on each range, with the patch still |
+
+Every simulation runs with gmin and abstol at 1e-15, trtol=1, 10 fF from every node to ground and
+vntol of 10 uV, set in signoff/bobra.toml. doc/failures/ says why. No bench has yet been run again
+with gmin and abstol lower still, so that check is open.

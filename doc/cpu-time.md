@@ -23,4 +23,6 @@ each trial as soon as it has decided.
 
 ## Whole CI run
 
-The time of the whole CI run is printed by .ci/run as `make test took N s`.
+The time of the whole CI run is printed by .ci/run as `make test took N s`. The clean-clone run of
+2026-12-21 on 8 cores took 404 s for `make test`, almost all of it in `signoff run`. An earlier whole
+`signoff run` on this machine used about 48 minutes of CPU time.
