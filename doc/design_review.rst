@@ -4,9 +4,9 @@ BOBRA design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand from the kit's model files and ran no simulation. A second review of the plan added
 two cases, and the changes that answer them were reviewed again by a reviewer who had no part in
-them. The table keeps
-each failing case, the fix or the reason for none, and the test or run that covers it. Rows named
-in the last column are rows of ``signoff/bobra.toml``, run by ``signoff run`` in CI.
+them. The tables keep each failing case, the fix or the reason for none, and the test or run that
+covers it. Rows named in the last column are rows of ``signoff/bobra.toml``, run by ``signoff run``
+in CI.
 
 First review
 ------------

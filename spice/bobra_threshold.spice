@@ -3,9 +3,9 @@
 .subckt bobra_threshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV
 
 * trip pair, 144 diode units each
-* A rest current of 144 x Iu, about 0.6 nA, gives a load near 60 pA, so a 1000 V/s impact trips
-* the stage within its 2 ms above the trip level at the slow corner. 144/2 adds 0.5 pF to VF,
-* inside the 1 pF budget.
+* A rest current of 144 x Iu, about 0.6 nA, gives a load near 60 pA, so a 1000 V/s impact still
+* trips the stage at the slow corner, with little margin. 144/2 adds 0.5 pF to VF, inside the
+* 1 pF budget.
 xtrip DTRIP VF VDD VDD sg13_hv_pmos w=144u l=2u ng=12
 xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=144u l=2u ng=12
 
@@ -18,7 +18,7 @@ xcutreplica RMIRROR ENB_HV DREPLICA VDD sg13_hv_pmos w=4u l=1u
 * replica mirror, ratio K = 10
 * The load follows the replica, so a move of VDD common to VF and VR never trips the stage.
 * The load sits at VDS near VDD and the input at 0.3 V, so drain-induced barrier lowering makes the
-* working ratio smaller, 6.1 at ff, 3.6 V, 70 C.
+* working ratio smaller, about 6 at ff, 3.6 V, 70 C.
 xmirrorin RMIRROR RMIRROR VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
 
@@ -52,8 +52,8 @@ xinv1n B IS VSS VSS sg13_hv_nmos w=1u l=10u
 xinv1clamp B ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
 * wake stretcher
-* X falls at once on a trip and climbs back on about 40 pA into its gate capacitance, so WAKE stays high for
-* about 10 ms after VF has fallen. A 1000 V/s impact holds VF above the trip level for only 2 ms.
+* X falls at once on a trip and climbs back on about 40 pA into its gate capacitance, so WAKE
+* stays high for about 10 ms after VF has fallen. A 1000 V/s impact holds VF above the trip level for only 2 ms.
 * The capacitor is a gate, not a cap_cmim. The cmim model's 55 mohm series resistor at a node
 * resting at VDD stalled ngspice in power-down at the slow corner.
 xstretchpull X B VSS VSS sg13_hv_nmos w=1u l=1u
