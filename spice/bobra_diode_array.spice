@@ -14,6 +14,7 @@ xinput IPA IPA VSS VSS sg13_hv_nmos w=100u l=5u ng=10
 * clamps for power-down
 * Every node between devices that are off is tied to VSS, so none floats on leakage alone.
 * The segment clamps are 0.3/20 like the park switch and leak about 25 fA at ff and 70 C.
+* The 0.5/1 clamps on IPA and VDIODE empty those nodes within microseconds.
 xclamp IPA ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xclampdiode VDIODE ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xclampseg1 SEG1 ENB_HV VSS VSS sg13_hv_nmos w=0.3u l=20u
@@ -23,7 +24,8 @@ xclampseg8 SEG8 ENB_HV VSS VSS sg13_hv_nmos w=0.3u l=20u
 
 * segment select
 * Each segment keeps its cells alive on its own node, so a switch that is off sees almost no drain
-* bias and leaks in femtoamperes. Its gate at VDD puts it 0.3 V beyond cut-off.
+* bias and leaks in femtoamperes. Its gate at VDD puts it 0.3 V beyond cut-off. 0.5/1 is the
+* smallest switch that the few picoamperes of a segment need, and adds little to VF.
 xselect1 VF RANGE_HV SEG1 VDD sg13_hv_pmos w=0.5u l=1u
 xselect2 VF RANGEB_HV SEG2 VDD sg13_hv_pmos w=0.5u l=1u
 xselect4 VF VDD SEG4 VDD sg13_hv_pmos w=0.5u l=1u

@@ -4,6 +4,7 @@
 
 * input inverters on VDDL
 * Core devices on the 1.2 V side only, where thick oxide would switch too slowly at 1.08 V.
+* Near-minimum sizes, since each drives one pull-down gate.
 xenp ENLOWB EN VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
 xenn ENLOWB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xrangep RANGELOWB RANGE VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
@@ -24,7 +25,8 @@ xrangeload1 RANGEB_HV RANGE_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 xrangeload2 RANGE_HV RANGEB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
 * WAKE down-shifter
-* Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates.
+* Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates. 1/0.5 and 0.5/0.5 switch it
+* within nanoseconds at 1.08 V. The core output inverter drives the logic input that WAKE feeds.
 xwakep WAKELOWB WAKE_HV VDDL VDDL sg13_hv_pmos w=1u l=0.5u
 xwaken WAKELOWB WAKE_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xwakeoutp WAKE WAKELOWB VDDL VDDL sg13_lv_pmos w=1u l=0.13u

@@ -127,7 +127,7 @@ rests 1 s.
 
 | Bench | What it does |
 |---|---|
-| threshold | bisects the slowest waking ramp on each range to 0.5 percent, each trial from EN low |
+| threshold | bisects the slowest waking ramp on each range to 0.5 percent, each trial from EN low. A trial counts as waking once the trip stage's output has fallen 0.2 V below VDD, after which the wake chain follows unconditionally, so trials end before its fast edges |
 | ramps | enable, three ramps at 0.5 V/s and three at 2 V/s on the low range |
 | channel | 0.5 and 2 V/s on the low range, RANGE high while armed, 5 and 20 V/s on the high range |
 | startup | enable to armed, from zero current |
