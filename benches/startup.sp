@@ -31,12 +31,16 @@ set num_threads=1
 tran 2u 5m
 meas tran enable when v(en)=halfvddl rise=1
 
-* core current through the core resistor, within 5 percent
+* both core currents through their resistors, within 5 percent
 let core = v(xchan.xreference.nres)
 let corefinal = core[length(core) - 1]
 let coreout = abs(core - corefinal) gt (0.05 * corefinal)
-let coretime = vecmax(coreout * time)
+let ctat = v(xchan.xreference.cx)
+let ctatfinal = ctat[length(ctat) - 1]
+let ctatout = abs(ctat - ctatfinal) gt (0.05 * ctatfinal)
+let coretime = vecmax((coreout + ctatout) * time)
 meas tran coreatenable find v(xchan.xreference.nres) when v(en)=halfvddl rise=1
+meas tran ctatatenable find v(xchan.xreference.cx) when v(en)=halfvddl rise=1
 
 * sink current, by its gate within UT ln(1.05)
 * The band takes n = 1 at 0 C, which is tighter than any real 5 percent.
@@ -51,6 +55,9 @@ if sinktime gt coretime
 end
 let armed_ms = 1000 * armedtime
 let initial_pct = 100 * coreatenable / corefinal
+if ctatatenable / ctatfinal gt coreatenable / corefinal
+  let initial_pct = 100 * ctatatenable / ctatfinal
+end
 echo "core_ms = $&coretime"
 echo "armed_ms = $&armed_ms"
 echo "initial_pct = $&initial_pct"

@@ -4,9 +4,10 @@ BOBRA design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand from the kit's model files and ran no simulation. A second review of the plan added
 two cases, and the changes that answer them were reviewed again by a reviewer who had no part in
-them. The tables keep each failing case, the fix or the reason for none, and the test or run that
-covers it. Rows named in the last column are rows of ``signoff/bobra.toml``, run by ``signoff run``
-in CI.
+them. The first cut was then run at the corners and crossings, and its faults, together with their
+fixes, were reviewed by one more reviewer who had no part in them, after the fixes were designed.
+The tables keep each failing case, the fix or the reason for none, and the test or run that covers
+it. Rows named in the last column are rows of ``signoff/bobra.toml``, run by ``signoff run`` in CI.
 
 First review
 ------------
@@ -52,20 +53,21 @@ First review
      - A 20 um2 sink leaves the range ratio under 4 sigma from 8.0 at the slow corner.
      - medium
      - Sink units of 2/20 um (40 um2), bisection to 0.5 percent, leakage onto VF kept to femtoamperes.
-     - threshold bench with 10 mismatch samples at each corner (range_ratio). The 100-sample run at tt
-       is not run yet.
+     - threshold bench with 10 mismatch samples at each corner (range_ratio), and the 100-sample run
+       at tt of ``make mismatch``
    * - 6
      - A single 58 um cap_cmim cannot be drawn. The generator clamps it to 30 um and Cc comes out
        1.35 pF.
      - low
      - Cc is four units of 28.9 x 28.9 um, VF on the top plates.
-     - netlist test of bobra_detector now. LVS of the drawn detector is pending.
+     - LVS of the drawn detector and its own configuration, whose row holds Cc between 4.4 and
+       5.7 pF at every corner
    * - 7
      - Off-state leakage onto VF at ff and 70 C was not known.
      - open
      - The park switch is 0.3/20 um (about 25 fA at ff, 70 C). A segment that is not selected keeps
        its cells alive on its own node, so its pass switch sees almost no drain bias.
-     - single-device runs at ff, 70 C while sizing. A block bench of the leakage onto VF is pending.
+     - leakage bench at the fast corner (leakage_vf)
 
 Second review
 -------------
@@ -146,3 +148,124 @@ at tt and 27, 50 or 70 C gives no wake, with VF - VR inside 1 mV; idle nodes hol
 ff, 70 C, 3.6 V; enable stays quiet at ff, 70 C; a RANGE change moves VF and VR alike by about
 1.4 mV; the stretch is at least 4.6 ms at ff, 70 C, 3.0 V; replica diode mismatch adds about
 1.7 percent to the low-range threshold.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the locked corners and the crossings of the specification's
+ranges. The cases below were found in simulation of the first cut, and each fix was made and
+checked with single benches at single corners before the layouts were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The low-range threshold sat at 0.526 V/s at slow and 1.869 V/s at fast, 5 and 7 percent from
+       the test ramps. At tt it rose from 0.734 V/s at 0 C to 1.133 V/s at 70 C, because the
+       discharge current was PTAT over rhigh.
+     - high
+     - A CTAT core (VGS over rhigh) in the reference supplies three quarters of IPA. The threshold
+       holds within 1.5 percent over 0 to 70 C at tt and is centred between the corners.
+     - threshold bench (threshold_low, threshold_spread), the margin bench at every corner
+       (margin_low_slow, margin_low_fast, margin_high_slow, margin_high_fast), the crossing runs
+   * - 14
+     - Impacts of 1e4 and 1e5 V/s that return as fast were missed at every corner on both ranges.
+     - high
+     - An impact kick: VF is coupled into a diode on KICK and mirrored 5:1 onto A.
+     - impact bench, six impacts from 1e3 to 1e5 V/s on both ranges (impact_fast,
+       impact_wake_width)
+   * - 15
+     - A 0.2 V fall of VDD at ff and 27 C or 0 C (finding 12).
+     - high
+     - None was needed on this design. The rail bench at the fast corner at 0 and 27 C gave no wake
+       on the schematic before the drawn blocks came in. The cascodes of finding 12 were not built.
+     - rail bench at every corner at 0, 27 and 70 C (rail_fall_quiet, rail_rise_quiet)
+   * - 16
+     - The range ratio was 8.27 with ff transistors and wcs passives and 9.24 at the fast corner.
+     - medium
+     - The pass switches that are off leaked into their segments near the trip. They are 0.3/10 um
+       now.
+     - threshold bench with 10 samples at every corner (range_ratio), the crossing runs
+   * - 17
+     - VDD rising in 1 ms with EN high, or a dip of VDD to 1.5 V for 1 ms while armed, woke the
+       host for about 14 ms.
+     - high
+     - The stretch capacitor is a gate to VDD, a bias hold clamps the starved inverters until the
+       bias runs, and A and Z have gate capacitors to VDD.
+     - power-on bench (poweron_quiet, poweron_wake)
+   * - 18
+     - In power-down, with VF parked at VSS, the pass switches held off with their gates at VDD
+       leaked 2.6 pA each at ff, 70 C by gate-induced drain leakage, far above 1 percent of a cell.
+     - medium
+     - The level shifter pulls RANGE_HV and RANGEB_HV low in power-down, and the 4-cell segment,
+       which no range selects, has no switch.
+     - leakage bench at the fast corner (leakage_vf)
+
+Review of the new changes
+-------------------------
+
+The changes of findings 13, 14, 17 and 18 were reviewed by a reviewer who had no part in them. The
+review came after the changes were designed, not before, and the reviewer got the requirements,
+the plan and the netlists. The reviewer ran single benches at single corners on the netlists with
+the detector, diode array and threshold stage extracted from their first layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Power-on with EN high. START is charged only while EN is low, so the reference got no kick,
+       and the CTAT core came up 368 ms after VDD at slow. The flag that held X and Z idle fought
+       1/1 pull-downs driven by floating nodes and lost. The host woke at slow, tt and fast.
+     - high
+     - Each core has its own start node on a gate capacitor to VDD, discharged only by its own
+       core. The flag was replaced by a bias hold that clamps B and Y low and pulls X and Z up, so no
+       device fights another.
+     - power-on bench at every corner (poweron_quiet, poweron_wake), start-up bench
+   * - 20
+     - After a dip of VDD the flag rode up with the supply and held nothing, and the host woke at tt
+       and fast.
+     - high
+     - The bias hold sits on a gate capacitor to VDD, so the supply's return lifts it.
+     - power-on bench, which dips VDD to 1.5 V with 100 us edges
+   * - 21
+     - With ideal enable edges at ss, 3.0 V, 0 C the beta multiplier discharged START before the
+       CTAT core ran, and the CTAT core stayed at zero for 10 to 20 ms.
+     - medium
+     - The CTAT core has its own start node, discharged by its own CY.
+     - start-up bench, which settles both core currents (startup_time)
+   * - 22
+     - Every fall of VF left KICK near -0.25 V for seconds at slow, so a later impact got less kick.
+     - low
+     - An nMOS with gate and drain on VSS brings KICK back to VSS within milliseconds.
+     - impact bench, whose six impacts follow each other 0.3 s apart
+   * - 23
+     - A comment in the level shifter said that every pass switch is on in power-down. With gate,
+       VF and segment all at VSS they are off.
+     - low
+     - Comment corrected.
+     - reading
+   * - 24
+     - A scratch power-on deck stopped with timestep too small at the slow corner, at a trip.
+     - low
+     - None in the circuit. The release of the range latch at enable was slowed after the same
+       error appeared at enable in the impact bench at slow.
+     - every bench at every corner in CI
+
+Cases that the reviewer worked and found sound: start-up from EN with the kick present at slow and
+at 3.0 V, 70 C; enable on each range at slow and fast; a 1e5 V/s impact followed 20 ms later by a
+2 V/s ramp, which still wakes, 9 to 14 ms later than a lone ramp; a RANGE change while armed, which
+moves VF by 4 to 9 mV; a ramp near the threshold at fast; the kick's leakage onto A, 2.4 pA at ff,
+3.6 V, 70 C against a load near 100 pA; the supply dependence of the CTAT core, 0.15 percent
+between 3.0 and 3.6 V at ff.

@@ -20,24 +20,6 @@ xarrayreplica VDD VSS VR IPA ENB_HV RANGE_HV RANGEB_HV bobra_diode_array
 * trip decision
 xthreshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV bobra_threshold
 
-* estimated wire loads of bobra_detector
-xwiredetectorvf VF VSS cparasitic c=20f
-xwiredetectorvr VR VSS cparasitic c=20f
-xwiredetectorenb ENB_HV VSS cparasitic c=10f
-
-* estimated wire loads of bobra_diode_array
-xwirearrayvf VF VSS cparasitic c=30f
-xwirearrayvr VR VSS cparasitic c=30f
-xwirearrayipa IPA VSS cparasitic c=30f
-xwirearrayrange RANGE_HV VSS cparasitic c=20f
-xwirearrayrangeb RANGEB_HV VSS cparasitic c=20f
-
-* estimated wire loads of bobra_threshold
-xwirethresholdvf VF VSS cparasitic c=10f
-xwirethresholdvr VR VSS cparasitic c=10f
-xwirethresholdis IS VSS cparasitic c=10f
-xwirethresholdwake WAKE_HV VSS cparasitic c=10f
-
 * estimated wire loads of bobra_reference
 xwirereferenceipa IPA VSS cparasitic c=20f
 xwirereferenceis IS VSS cparasitic c=10f
@@ -47,5 +29,7 @@ xwirereferenceen EN_HV VSS cparasitic c=20f
 xwireshiften EN_HV VSS cparasitic c=20f
 xwireshiftenb ENB_HV VSS cparasitic c=20f
 xwireshiftwake WAKE_HV VSS cparasitic c=10f
+xwireshiftrange RANGE_HV VSS cparasitic c=20f
+xwireshiftrangeb RANGEB_HV VSS cparasitic c=20f
 
 .ends bobra_channel

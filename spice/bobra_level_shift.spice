@@ -18,11 +18,20 @@ xenpull2 EN_HV ENLOWB VSS VSS sg13_hv_nmos w=4u l=0.5u
 xenload1 ENB_HV EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 xenload2 EN_HV ENB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
-* RANGE up-shifter
+* RANGE up-shifter, both outputs low in power-down
+* With EN low the diode array's pass switches sit with VF and the segments parked at VSS. A gate at
+* VDD then gave 2.6 pA of gate-induced drain leakage a switch at ff, 70 C, so in power-down the
+* header opens the latch and both outputs are pulled low, and every switch sits with all its
+* terminals but the well at VSS.
+* The 0.5/10 header lets the outputs rise over about 100 ns at enable. A 2/0.5 header stepped the
+* pass switch gates in nanoseconds and ngspice stopped with timestep too small at the slow corner.
+xrangehead RANGEHEAD ENB_HV VDD VDD sg13_hv_pmos w=0.5u l=10u
 xrangepull1 RANGEB_HV RANGE VSS VSS sg13_hv_nmos w=4u l=0.5u
 xrangepull2 RANGE_HV RANGELOWB VSS VSS sg13_hv_nmos w=4u l=0.5u
-xrangeload1 RANGEB_HV RANGE_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
-xrangeload2 RANGE_HV RANGEB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+xrangeload1 RANGEB_HV RANGE_HV RANGEHEAD VDD sg13_hv_pmos w=0.5u l=1u
+xrangeload2 RANGE_HV RANGEB_HV RANGEHEAD VDD sg13_hv_pmos w=0.5u l=1u
+xrangeoff1 RANGEB_HV ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xrangeoff2 RANGE_HV ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
 * WAKE down-shifter
 * Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates. 1/0.5 and 0.5/0.5 switch it

@@ -22,25 +22,81 @@ xres8 R7 R8 VSS rhigh w=0.5u l=220u
 xres9 R8 R9 VSS rhigh w=0.5u l=220u
 xres10 R9 VSS VSS rhigh w=0.5u l=220u
 
-* output mirrors, one core unit of 2/8 is 1.6 nA
-* IPA feeds the two diode arrays, 0.8 nA each. IS, 0.9 nA, biases the threshold stage.
-* The core resistor sets the low-range threshold, about 0.87 V/s at tt.
-xoutpa IPA PGATE VDD VDD sg13_hv_pmos w=2u l=8u
-xoutis IS PGATE VDD VDD sg13_hv_pmos w=1u l=8u
+* CTAT core, VGS / R, about 26 nA in the resistor at tt
+* The PTAT current of the beta multiplier rises 0.55 percent a kelvin, as UT rises and rhigh falls.
+* The weak-inversion VGS of xctat1 falls faster than rhigh, so this current falls about 0.23 percent
+* a kelvin. A quarter PTAT and three quarters CTAT hold the threshold within 1.5 percent over 0 to
+* 70 C, because the rest of the channel adds a small PTAT share of its own.
+* xctat2 follows CY and puts VGS of xctat1 across the resistor. The 1:15 pMOS mirror feeds xctat1
+* with a fifteenth of the resistor current, about 1.7 nA, which keeps its VGS low and its TC steep.
+* The loop gain is n UT / VGS, about 0.1, so the loop is stable once started.
+xctat1 CY CX VSS VSS sg13_hv_nmos w=8u l=4u
+xctat2 CP CY CX VSS sg13_hv_nmos w=8u l=4u
+xctat3 CP CP VDD VDD sg13_hv_pmos w=30u l=8u ng=15
+xctat4 CY CP VDD VDD sg13_hv_pmos w=2u l=8u
+
+* CTAT resistor, about 15 Mohm of rhigh in 25 pieces
+xrctat1 CX C1 VSS rhigh w=0.5u l=220u
+xrctat2 C1 C2 VSS rhigh w=0.5u l=220u
+xrctat3 C2 C3 VSS rhigh w=0.5u l=220u
+xrctat4 C3 C4 VSS rhigh w=0.5u l=220u
+xrctat5 C4 C5 VSS rhigh w=0.5u l=220u
+xrctat6 C5 C6 VSS rhigh w=0.5u l=220u
+xrctat7 C6 C7 VSS rhigh w=0.5u l=220u
+xrctat8 C7 C8 VSS rhigh w=0.5u l=220u
+xrctat9 C8 C9 VSS rhigh w=0.5u l=220u
+xrctat10 C9 C10 VSS rhigh w=0.5u l=220u
+xrctat11 C10 C11 VSS rhigh w=0.5u l=220u
+xrctat12 C11 C12 VSS rhigh w=0.5u l=220u
+xrctat13 C12 C13 VSS rhigh w=0.5u l=220u
+xrctat14 C13 C14 VSS rhigh w=0.5u l=220u
+xrctat15 C14 C15 VSS rhigh w=0.5u l=220u
+xrctat16 C15 C16 VSS rhigh w=0.5u l=220u
+xrctat17 C16 C17 VSS rhigh w=0.5u l=220u
+xrctat18 C17 C18 VSS rhigh w=0.5u l=220u
+xrctat19 C18 C19 VSS rhigh w=0.5u l=220u
+xrctat20 C19 C20 VSS rhigh w=0.5u l=220u
+xrctat21 C20 C21 VSS rhigh w=0.5u l=220u
+xrctat22 C21 C22 VSS rhigh w=0.5u l=220u
+xrctat23 C22 C23 VSS rhigh w=0.5u l=220u
+xrctat24 C23 C24 VSS rhigh w=0.5u l=220u
+xrctat25 C24 VSS VSS rhigh w=0.5u l=220u
+
+* discharge bias IPA, a quarter PTAT and three quarters CTAT
+* A 2/8 unit gives 1.58 nA of PTAT or 1.46 nA of CTAT at tt. 0.55/8 and 1.65/8 give about 0.43 and
+* 1.20 nA, 0.82 nA for each diode array. The total centres the low-range threshold between the
+* slow and fast corners, 0.97 V/s at tt.
+xoutptat IPA PGATE VDD VDD sg13_hv_pmos w=0.55u l=8u
+xoutctat IPA CP VDD VDD sg13_hv_pmos w=1.65u l=8u
+
+* stage bias IS, about 0.7 nA
+* CTAT alone, since the stage's trip ratio does not follow IS.
+xoutis IS CP VDD VDD sg13_hv_pmos w=1u l=8u
 
 * power-down clamps
 * 0.5/1 switches pull the gates to the rails in microseconds and carry nothing while armed.
 xclampp PGATE EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 xclampn NGATE ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
+xclampcp CP EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+xclampcy CY ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
 * start-up
-* START is charged high in power-down. On enable it pulls PGATE low until the core runs and
-* xstartsense discharges it, so the start-up draws nothing once armed. xstartsense matches xcore1,
-* so it sinks about the core current once NGATE settles. The 0.5 um switches kick the core with
-* microamperes and add little capacitance to PGATE.
+* START and STARTCTAT are charged high in power-down, and sit on pMOS gates to VDD, so they also
+* come up with the supply when it rises with EN already high. While high they pull PGATE and CP
+* low. Each core discharges its own start node once it runs, so neither core is left at zero by the
+* other's start, and the start-up draws nothing once armed. xstartsense matches xcore1 and sinks
+* about the core current once NGATE settles. CY sits about 0.8 V above VSS once the CTAT core runs.
+* The 0.5 um switches kick both cores with microamperes and add little capacitance to PGATE and CP.
 xstartcharge START EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+xstartcap VDD START VDD VDD sg13_hv_pmos w=2u l=2u
 xstartsense START NGATE VSS VSS sg13_hv_nmos w=8u l=4u
 xstartenable PGATE EN_HV SKICK VSS sg13_hv_nmos w=0.5u l=1u
 xstartkick SKICK START VSS VSS sg13_hv_nmos w=0.5u l=2u
+
+xstartchargectat STARTCTAT EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
+xstartcapctat VDD STARTCTAT VDD VDD sg13_hv_pmos w=2u l=2u
+xstartsensectat STARTCTAT CY VSS VSS sg13_hv_nmos w=1u l=4u
+xstartenablectat CP EN_HV SKICKCTAT VSS sg13_hv_nmos w=0.5u l=1u
+xstartkickctat SKICKCTAT STARTCTAT VSS VSS sg13_hv_nmos w=0.5u l=2u
 
 .ends bobra_reference

@@ -1,0 +1,106 @@
+* BOBRA slope margin bench
+
+* macro netlist
+.include spice/bobra_channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* test ramps 20 percent beyond the specification's, on the low range, then on the high range
+* 0.6 and 1.67 V/s on the low range, 6 and 16.7 V/s on the high range, three of each. Every ramp
+* rises 1.5 V, returns in 10 ms and rests 1 s. RANGE goes high 0.5 s before the first high ramp.
+.param lowslow=0.6 lowfast=1.67 highslow=6 highfast=16.7
+.param ta=1 tb={ta+1.5/lowslow+1.01} tc={tb+1.5/lowslow+1.01} td={tc+1.5/lowslow+1.01}
++ te={td+1.5/lowfast+1.01} tf={te+1.5/lowfast+1.01}
++ tswitch={tf+1.5/lowfast+0.51} tg={tf+1.5/lowfast+1.01}
++ th={tg+1.5/highslow+1.01} ti={th+1.5/highslow+1.01}
++ tj={ti+1.5/highslow+1.01} tk={tj+1.5/highfast+1.01} tl={tk+1.5/highfast+1.01}
++ tend={tl+1.5/highfast+1.01}
+vramp ramp 0 pwl(0 0
++ {ta} 0 {ta+1.5/lowslow} 1.5 {ta+1.5/lowslow+10m} 0
++ {tb} 0 {tb+1.5/lowslow} 1.5 {tb+1.5/lowslow+10m} 0
++ {tc} 0 {tc+1.5/lowslow} 1.5 {tc+1.5/lowslow+10m} 0
++ {td} 0 {td+1.5/lowfast} 1.5 {td+1.5/lowfast+10m} 0
++ {te} 0 {te+1.5/lowfast} 1.5 {te+1.5/lowfast+10m} 0
++ {tf} 0 {tf+1.5/lowfast} 1.5 {tf+1.5/lowfast+10m} 0
++ {tg} 0 {tg+1.5/highslow} 1.5 {tg+1.5/highslow+10m} 0
++ {th} 0 {th+1.5/highslow} 1.5 {th+1.5/highslow+10m} 0
++ {ti} 0 {ti+1.5/highslow} 1.5 {ti+1.5/highslow+10m} 0
++ {tj} 0 {tj+1.5/highfast} 1.5 {tj+1.5/highfast+10m} 0
++ {tk} 0 {tk+1.5/highfast} 1.5 {tk+1.5/highfast+10m} 0
++ {tl} 0 {tl+1.5/highfast} 1.5 {tl+1.5/highfast+10m} 0)
+* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+cpiezo ramp lead 25.2n
+rlead lead pie 100
+rpiezo pie 0 100G
+xesdhigh vdd pie 0 diodevdd_2kv
+xesdlow vdd pie 0 diodevss_2kv
+
+* EN and RANGE from kit inverters on VDDL
+ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)
+vrange rangeb 0 pwl(0 {vddl} {tswitch} {vddl} {tswitch+1u} 0)
+xinven en enb vddl 0 sg13g2_inv_1
+xinvrange range rangeb vddl 0 sg13g2_inv_1
+
+* macro and the logic input that WAKE drives
+xchan vdd vddl 0 pie en range wake bobra_channel
+xload wakeb wake vddl 0 sg13g2_inv_1
+
+.csparam halfvddl={vddl/2}
+.csparam ta={ta}
+.csparam tb={tb}
+.csparam tc={tc}
+.csparam td={td}
+.csparam te={te}
+.csparam tf={tf}
+.csparam tg={tg}
+.csparam th={th}
+.csparam ti={ti}
+.csparam tj={tj}
+.csparam tk={tk}
+.csparam tl={tl}
+.csparam tend={tend}
+
+.control
+set num_threads=1
+tran 10m $&tend
+
+* windows that must stay quiet count any high WAKE
+* A WAKE stuck high from an earlier window then fails the quiet rows too.
+meas tran peaka max v(wake) from=$&ta to=$&tb
+meas tran peakb max v(wake) from=$&tb to=$&tc
+meas tran peakc max v(wake) from=$&tc to=$&td
+meas tran peakg max v(wake) from=$&tg to=$&th
+meas tran peakh max v(wake) from=$&th to=$&ti
+meas tran peaki max v(wake) from=$&ti to=$&tj
+let low_slow_wakes = (peaka gt halfvddl) + (peakb gt halfvddl) + (peakc gt halfvddl)
+let high_slow_wakes = (peakg gt halfvddl) + (peakh gt halfvddl) + (peaki gt halfvddl)
+
+* windows that must wake count only a rise of WAKE inside them
+* A WAKE stuck high has no rise, so it cannot pass for three wakes.
+let high = v(wake) gt halfvddl
+let points = length(high)
+let rises = high[1,points-1] * (1 - high[0,points-2])
+let risetime = time[1,points-1]
+let windows = vector(6)
+compose starts values $&td $&te $&tf $&tj $&tk $&tl
+compose ends values $&te $&tf $&tg $&tk $&tl $&tend
+let window = 0
+while window lt 6
+  let inside = (risetime ge starts[window]) * (risetime lt ends[window])
+  let windows[window] = vecmax(rises * inside) gt 0
+  let windowstart = starts[window]
+  let woke = windows[window]
+  echo "ramp window from $&windowstart s wake $&woke"
+  let window = window + 1
+end
+let low_fast_wakes = windows[0] + windows[1] + windows[2]
+let high_fast_wakes = windows[3] + windows[4] + windows[5]
+
+echo "low_slow_wakes = $&low_slow_wakes"
+echo "low_fast_wakes = $&low_fast_wakes"
+echo "high_slow_wakes = $&high_slow_wakes"
+echo "high_fast_wakes = $&high_fast_wakes"
+.endc
+.end

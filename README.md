@@ -3,7 +3,7 @@
 BOBRA is a strain-rate wake-up macro for IHP SG13G2 on the always-on 3.3 V rail. A piezoelectric
 patch drives its input through the patch's own 25.2 nF. The macro raises WAKE, a 1.2 V logic
 signal, when the input rises faster than a programmed slope, near 1 V/s or near 10 V/s as the
-RANGE pin selects, and it draws about 19 nA while armed.
+RANGE pin selects, and it draws about 42 nA while armed.
 
 ## Design
 
@@ -17,29 +17,47 @@ current from the diodes, so the circuit is a rectifier and the return edge of an
 
 RANGE changes the number of diode cells on VF, 1 cell on the low range and 10 on the high range,
 and leaves the current of each cell alone. The range ratio is set by the cell count and by the
-matching of the sinks.
+matching of the sinks. The 4-cell segment is drawn and biased for the matching of the others, and
+for a later trim or third range, but has no switch to VF.
+
+The discharge bias IPA is a quarter PTAT, from a beta multiplier on rhigh, and three quarters CTAT,
+from a second core that holds the weak-inversion VGS of an nMOS across rhigh. The PTAT current
+rises about 0.55 percent a kelvin and the CTAT current falls about 0.23 percent a kelvin, so the
+threshold holds within 1.5 percent over 0 to 70 C. Each core has its own start node, which comes up
+with the supply or is charged in power-down, and which its own core discharges once it runs.
 
 A replica node VR has its own Cc, with its bottom plates on VSS, and its own diode array with the
 same selection. The threshold stage compares VF with VR rather than with a fixed current, so a move
 of VDD, which VF and VR see alike, never wakes the host. The stage trips when the current of its
 trip device on VF falls below 1/K of the current of an equal device on VR, with K = 10 by the mirror
 ratio. A pull-up of about 9 pA on the stage output holds the stage idle whenever the replica
-current collapses, as it does when VDD falls faster than the sinks can follow. A stretcher then
-holds WAKE high for about 10 ms, so that a short, fast impact is still seen by a 1 kHz counter.
+current collapses, as it does when VDD falls faster than the sinks can follow.
+
+An impact much faster than the node time constant holds VF above the trip level for only tens of
+microseconds, too short for the stage's picoampere load to move its output. A 0.2 pF capacitor
+couples the slew of VF into a diode, whose current is mirrored five times onto the stage output,
+so such an impact trips the stage within microseconds. While VF climbs after enable, its slew is
+set by the diodes, and the trip device then carries far more than the kick. A stretcher holds
+WAKE high for about 15 ms, so that a short, fast impact is still seen by a 1 kHz counter.
+
+A bias hold keeps the stage idle while its bias is absent: when the supply comes up with EN
+already high, and when VDD returns from a dip. It sits on a gate capacitor to VDD, so the supply's
+rise lifts it, and the stage bias empties it within a few milliseconds.
 
     PIE --||-- VF ---------------------+------------------------------+
           Cc   |                       |                              |
           bobra_detector     bobra_diode_array (1 or 10 cells)   bobra_threshold
                                        ^ IPA                     VF against VR, K = 10,
-    VSS --||-- VR ---------------------+-------------------------    stretcher -> WAKE_HV
-          Cc   bobra_detector  bobra_diode_array (replica)            ^ IS       |
-                                       ^ IPA                          |          |
+    VSS --||-- VR ---------------------+-------------------------    impact kick, bias hold,
+          Cc   bobra_detector  bobra_diode_array (replica)            stretcher -> WAKE_HV
+                                       ^ IPA                          ^ IS       |
+                                       |                              |          |
     EN, RANGE (1.2 V) -> bobra_level_shift -> EN_HV, RANGE_HV -> bobra_reference |
     WAKE (1.2 V) <----- bobra_level_shift <--------------------------------------+
 
 In power-down the reference carries no current, the diodes are cut from VDD, VF and VR are parked
-at VSS and WAKE is held low. On enable VF and VR climb to rest from below together, where the stage
-is idle, so enabling never wakes the host.
+at VSS, both range outputs are low and WAKE is held low. On enable VF and VR climb to rest from
+below together, where the stage is idle, so enabling never wakes the host.
 
 ## Macro ports
 
@@ -56,16 +74,33 @@ is idle, so enabling never wakes the host.
 ## Blocks
 
 Each block is one hand-written SPICE file under spice/, with the reason for each size beside the
-device. spice/bobra_channel.spice is the top level and carries the estimated wire loads of the
-nets between blocks, one group for each leaf.
+device. spice/bobra_channel.spice is the top level. It carries the estimated wire loads of the
+nets of the two blocks that are not drawn, one group for each. The three drawn blocks bring their
+extracted capacitance instead.
 
-| Block | Contents |
-|---|---|
-| bobra_reference | weak-inversion beta multiplier on rhigh, start-up, power-down clamps, IPA (1.6 nA) and IS (0.9 nA) |
-| bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch |
-| bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node behind a pass switch, diode header, sink mirror input |
-| bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis, replica floor, starved inverters, wake stretcher |
-| bobra_level_shift | up-shifters for EN and RANGE, down-shifter for WAKE |
+| Block | Contents | Drawn |
+|---|---|---|
+| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT) and IS (0.73 nA, CTAT) | no |
+| bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch | yes |
+| bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node, pass switches to VF for segments 1, 2 and 8, diode header, sink mirror input | yes |
+| bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis, replica floor, impact kick, bias hold, starved inverters, wake stretcher | yes |
+| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, down-shifter for WAKE | no |
+
+## Layout
+
+The detector, the diode array and the threshold stage are each drawn by one Magic Tcl script under
+layout/, which places the kit's device generators and wires them by hand. `make layout` writes the
+GDS into build/layout/. Each drawn block has a configuration of kind analog of its own,
+signoff/bobra_detector.toml, signoff/bobra_diode_array.toml and signoff/bobra_threshold.toml, in
+which `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, the C-only
+extraction and one row on the block alone. doc/layout/README.md shows the plots and says how they
+were made.
+
+| Block | Size (um) | Row of its own configuration |
+|---|---|---|
+| bobra_detector | 60.3 x 64.2 | Cc from PIE to VF, 4.4 to 5.7 pF |
+| bobra_diode_array | 50.1 x 60.6 | sink current of one cell, 4.5 to 6.5 pA, and the ratio of the range selections, 9.5 to 10.5 |
+| bobra_threshold | 172.8 x 54.0 | trip offset VF - VR, 70 to 150 mV |
 
 ## Results
 
@@ -102,20 +137,31 @@ model, the counter and its flow, which are not built yet.
 
 ## Running it
 
-You need the tool `signoff`, ngspice 45, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest.
-signoff is the project's sign-off and its last line is the verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure is on signoff/pending, where each open item stands with its
-reason.
+You need the tool `signoff`, ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under
+PDK_ROOT and Python 3 with pytest, numpy and scipy (`make test` installs the Python packages where
+they are missing). signoff is the project's sign-off and its last line is the verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, where each open
+item stands with its reason.
 
 On a fresh machine, this runs the main job, the channel at tt deciding four impacts on both ranges:
 
     make channel
 
-and this runs every test, the netlist rules and `signoff run` on each configuration in signoff/:
+and this builds the layouts and runs every test, the netlist rules and `signoff run` on each
+configuration in signoff/:
 
     make test
 
-`make bench BENCH=threshold CORNER=slow` runs one bench at one corner while you design.
+| Target | What it does |
+|---|---|
+| `make bench BENCH=threshold CORNER=slow` | one bench at one corner, while you design |
+| `make layout` | the three drawn blocks from their Magic scripts into build/layout/ |
+| `make layout-plots` | the plots under doc/layout/ from the built GDS |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from corners/crossings.toml |
+| `make mismatch` | the range ratio with 100 samples at tt, and the ramps and margin benches with 30 samples at slow and fast |
+| `make tolerance` | the threshold and ramps benches at tt with gmin and abstol at 1e-17, and without the 10 fF node floor |
+
+The last three are not run by CI. doc/corners.md records their results.
 
 ## Benches
 
@@ -129,12 +175,20 @@ rests 1 s.
 |---|---|
 | threshold | bisects the slowest waking ramp on each range to 0.5 percent, each trial from EN low. A trial counts as waking once the trip stage's output has fallen 0.2 V below VDD, after which the wake chain follows unconditionally, so trials end before its fast edges |
 | ramps | enable, three ramps at 0.5 V/s and three at 2 V/s on the low range |
+| margin | three ramps at 0.6 and three at 1.67 V/s on the low range, then three at 6 and three at 16.7 V/s on the high range, 20 percent inside the test slopes |
 | channel | 0.5 and 2 V/s on the low range, RANGE high while armed, 5 and 20 V/s on the high range |
-| startup | enable to armed, from zero current |
+| startup | enable to armed, from zero current, with both core currents and the sink gate settled |
 | supply | power-down current on both ranges, then armed current on both |
-| impact | a 1000 V/s impact that returns as fast, on each range |
-| rail | a 0.2 V fall and rise of VDD in 10 ms on each range, with the patch still |
+| impact | impacts of 1e3, 1e4 and 1e5 V/s that return as fast, on each range |
+| rail | a 0.2 V fall and rise of VDD in 10 ms on each range, with the patch still, at 0, 27 and 70 C |
+| poweron | VDD rising in 1 ms with EN high, a dip to 1.5 V for 1 ms while armed, then a 2 V/s ramp |
+| leakage | at the fast corner, the current onto VF from every block but the diodes and sinks, armed and in power-down, against one cell's sink current |
+| detector_cc, diode_array_current, threshold_trip | the rows of the drawn blocks' own configurations |
 
-Every simulation runs with gmin and abstol at 1e-15, trtol=1, 10 fF from every node to ground and
-vntol of 10 uV, set in signoff/bobra.toml. doc/failures/ says why. No bench has yet been run again
-with gmin and abstol lower still, so that check is open.
+Every simulation runs with gmin and abstol at 1e-15, reltol at 1e-4, trtol=1, 10 fF from every node
+to ground and vntol of 10 uV, set in each configuration. doc/failures/ says why.
+
+## Tools
+
+The project needs `signoff`, which is installed on the machine image and not part of this
+repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.

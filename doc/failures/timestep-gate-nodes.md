@@ -42,3 +42,12 @@ lead node and on the down-shifter's output. The threshold bench now ends a trial
 A down-shifter built as an hv inverter and a core latch, with 1 um core devices at its output, was
 tried at the same time. The CI run with it lost the ramps, channel and impact runs at the release
 of a wake, where Z rises slowly through the output inverter, so it was taken out again.
+
+With the impact kick, the bias hold and the range outputs held low in power-down, the impact bench
+at ss, 3.0 V, 0 C stopped at the enable with "Timestep too small" on the ESD diode at PIE, and a
+mismatch sample of the margin bench stopped the same way at a trip of a 1.67 V/s ramp. The release
+of the range latch at enable stepped the pass switch gates in nanoseconds, and the segment nodes
+were pushed below VSS. A 0.5/10 header in the range latch, which lets its outputs rise over about
+100 ns, cleared the enable case. Every simulation also runs with reltol=1e-4 now, as the kit notes
+advise for SG13G2's MOS models. It doubles the CPU time of the threshold bench (74 s to 148 s at tt)
+and moved neither of its thresholds in the fourth digit.
