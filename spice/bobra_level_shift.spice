@@ -34,11 +34,14 @@ xrangeoff1 RANGEB_HV ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xrangeoff2 RANGE_HV ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 
 * WAKE down-shifter
-* Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates. 1/0.5 and 0.5/0.5 switch it
-* within nanoseconds at 1.08 V. The core output inverter drives the logic input that WAKE feeds.
-xwakep WAKELOWB WAKE_HV VDDL VDDL sg13_hv_pmos w=1u l=0.5u
-xwaken WAKELOWB WAKE_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-xwakeoutp WAKE WAKELOWB VDDL VDDL sg13_lv_pmos w=1u l=0.13u
-xwakeoutn WAKE WAKELOWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* Thick-oxide inverter on VDDL takes the 3.3 V swing at its gates, and the core inverter drives
+* the logic input that WAKE feeds. Both are slow on purpose: with 0.5 um hv and 0.13 um core devices
+* the node between them switched in nanoseconds on almost no capacitance, and ngspice stopped with
+* timestep too small at a trip at the slow corner. With 2 um and 1 um lengths WAKE still settles
+* far inside a 1 kHz sample.
+xwakep WAKELOWB WAKE_HV VDDL VDDL sg13_hv_pmos w=1u l=2u
+xwaken WAKELOWB WAKE_HV VSS VSS sg13_hv_nmos w=0.5u l=2u
+xwakeoutp WAKE WAKELOWB VDDL VDDL sg13_lv_pmos w=2u l=1u
+xwakeoutn WAKE WAKELOWB VSS VSS sg13_lv_nmos w=1u l=1u
 
 .ends bobra_level_shift

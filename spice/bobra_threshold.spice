@@ -3,9 +3,9 @@
 .subckt bobra_threshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV
 
 * trip pair, 144 diode units each
-* A rest current of 144 x Iu, about 0.6 nA, gives a load near 60 pA, so a 1000 V/s impact still
-* trips the stage at the slow corner, with little margin. 144/2 adds 0.5 pF to VF, inside the
-* 1 pF budget.
+* A rest current of 144 x Iu, about 0.6 nA, gives a load near 60 pA, so a 1000 V/s impact trips
+* the stage through the load. Faster impacts trip it through the kick below. 144/2 adds 0.5 pF to
+* VF, inside the 1 pF budget.
 xtrip DTRIP VF VDD VDD sg13_hv_pmos w=144u l=2u ng=12
 xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=144u l=2u ng=12
 
@@ -28,8 +28,8 @@ xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
 * impact kick
 * The load pulls A down at about 70 pA, but A carries the trip device's drain and Miller
 * capacitance, near 0.5 pF, so an impact that holds VF above the trip level for only 15 us cannot
-* trip the stage through the load. 0.2 pF from VF drives Cc x dVF/dt into the diode on KICK, and
-* the 5:1 mirror pulls A down with five times that, about 90 nA at 1e5 V/s.
+* trip the stage through the load. 0.2 pF from VF drives 0.2 pF x dVF/dt into the diode on KICK,
+* and the 5:1 mirror pulls A down with five times that, about 90 nA at 1e5 V/s.
 * The kick follows the slew of VF, which the diodes set while VF climbs after enable or after a dip,
 * and then the trip device carries 144 diode currents against at most 2.5 percent of that from the
 * kick, so it holds A high. A slow ramp near the threshold adds femtoamperes to the load.
@@ -40,8 +40,8 @@ xkickpull A KICK VSS VSS sg13_hv_nmos w=5u l=4u
 
 * kick restore
 * Every fall of VF drives KICK below VSS, where the diode is off, and KICK stayed near -0.25 V for
-* seconds at the slow corner. This nMOS, gate and drain on VSS, conducts only while KICK is below
-* VSS and brings it back within milliseconds.
+* seconds at the slow corner, so a later impact got less kick. This nMOS, gate and drain on VSS,
+* conducts only while KICK is below VSS, and so pulls it back up.
 xkickrestore VSS VSS KICK VSS sg13_hv_nmos w=1u l=4u
 
 * replica floor, about 9 pA from PBIAS

@@ -24,6 +24,7 @@ capacitance.
 
 ## Fix
 
-The third attempt. At tt and at the slow corner all six impacts of the impact bench wake, with
-WAKE high for at least 13.5 ms, and enable stays quiet (schematic, `signoff sim` runs of
-2026-12-21).
+The third attempt. A review of it found that every fall of VF left KICK near -0.25 V for seconds at
+the slow corner, where the diode is off, so an nMOS with gate and drain on VSS now pulls KICK back
+up. The impact bench, with six impacts 0.3 s apart, wakes on all six at every corner, with the three
+drawn blocks extracted (CI run and crossing runs of 2026-12-22).
