@@ -10,7 +10,9 @@ channel are not drawn.
 ## Crossings
 
 `make -j5 crossings` ran each block's shortest bench at the crossings of the specification's
-ranges, from corners/crossings.toml, on 2026-12-22. The startup bench stands for the reference and
+ranges, from corners/crossings.toml, on 2026-12-22, before the WAKE down-shifter was given longer
+devices. That change moves only the edges of WAKE, which these benches read only as wake counts and
+pulse widths of milliseconds. The startup bench stands for the reference and
 the level shifter, the threshold bench for the detector, the diode array and the stage, and the
 rail and impact benches for the stage. The slow and cold crossing is the locked slow corner.
 
@@ -32,8 +34,8 @@ rail and impact benches for the stage. The slow and cold crossing is the locked 
 | Enable to armed (ms) | 0.81 | 0.51 | 0.52 | 0.50 | 0.50 | 0.61 | 0.51 |
 | Reference current at enable (percent) | 0.00 | 0.21 | 0.31 | 0.00 | 0.00 | 0.00 | 0.10 |
 | Supply falls and rises that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Impacts that wake, of six | 6 | 6 | 6 | 6 | FAST_COLD_IMPACT | 6 | 6 |
-| Shortest WAKE pulse of an impact (ms) | 20.9 | 22.6 | 49.4 | 12.1 | FAST_COLD_WIDTH | 21.1 | 27.8 |
+| Impacts that wake, of six | 6 | 6 | 6 | 6 | not finished | 6 | 6 |
+| Shortest WAKE pulse of an impact (ms) | 20.9 | 22.6 | 49.4 | 12.1 | not finished | 21.1 | 27.8 |
 
 At tt the low-range threshold holds within 1.8 percent over 0 to 70 C (0.982, 0.975 from CI's tt
 run and 0.964 V/s), so the flatness does not rest on the pairing of cold with slow and hot with
@@ -43,6 +45,10 @@ wcs passives at ff, 70 C and 1.558 V/s with bcs passives at ss, 0 C. They still 
 the threshold figures here, not by running the margin bench at the crossings.
 
 Misses at the crossings:
+
+- The impact bench at fast_cold (ff, 3.6 V, 0 C, bcs passives) did not finish: ngspice had not
+  finished the transient after signoff's 30 minutes, so neither impact row was measured there. The
+  same bench took about 5 minutes at the fast corner in CI. This case is open on signoff/pending.
 
 - The stretch row threshold_spread (0.7 to 1.4 V/s) misses at fast_slow_passives (0.694 V/s) and
   at slow_fast_passives (1.558 V/s). It gates nothing. The spread comes from rhigh and cmim, which
@@ -56,8 +62,37 @@ The range ratio at ff transistors with wcs passives, 8.27 on the first cut, is n
 
 ## Mismatch
 
-MISMATCH_SECTION
+`make mismatch` runs the range ratio with 100 samples at tt, and the ramps and margin benches with
+30 samples each at slow and at fast. It has not been completed on the drawn core. The 100-sample run
+(`signoff sim signoff/bobra.toml threshold --corner tt --samples 100`, started on 2026-12-22 before
+the WAKE down-shifter got longer devices, which the threshold bench does not reach because its
+trials end at the stage output A) had finished 50 samples when this page was written. The figures
+below are taken from the logs of those 50 samples, read one by one, not from signoff's table,
+which is written only at the end of the run. The 30-sample runs of the ramps and margin benches
+were not started for lack of time.
+
+| Figure, 50 samples at tt | Mean | Sigma | Least | Greatest | Limit | Samples outside |
+|---|---|---|---|---|---|---|
+| Range ratio | 9.857 | 0.437 | 8.94 | 11.06 | 8 to 12 | none |
+| Low-range threshold (V/s) | 0.976 | 0.050 | 0.874 | 1.075 | 0.7 to 1.3 | none |
+
+The sigma of the range ratio is 4.4 percent of its mean, so 8.0 lies
+4.2 sigma below the mean. The 10 samples of each corner in the CI run give
+the range ratio from 9.16 to 10.48 at tt, 9.02 to 10.53 at slow and 9.33 to 10.38 at fast, and the
+low-range threshold from 0.675 V/s at slow to 1.494 V/s at fast, inside the 0.6 and 1.67 V/s ramps
+of the margin rows.
 
 ## Tolerance check
 
-TOLERANCE_SECTION
+`make tolerance` runs the threshold and ramps benches at tt three times: plainly, with gmin and
+abstol at 1e-17 (corners/tolerance_gmin.toml) and without the 10 fF node floor
+(corners/tolerance_cshunt.toml). It has not been completed on the drawn core.
+
+| Run | Netlists | Result |
+|---|---|---|
+| ramps at tt, without the node floor, against a plain run | 2026-12-21, detector drawn, default reltol | every figure within 0.03 percent |
+| ramps at tt, gmin and abstol at 1e-17 | 2026-12-21, detector drawn, default reltol | ngspice had not finished after signoff's 30 minutes, so no figure |
+| all six runs | 2026-12-22, drawn core, reltol=1e-4 | started at the lowest priority beside the CI run, and every run hit the 30-minute limit for lack of CPU, so no figure |
+
+So the check stands open on signoff/pending. The run with gmin at 1e-17 needs a longer limit than
+signoff's default, and the threshold bench has not been run without the node floor at all.
