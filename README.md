@@ -132,7 +132,7 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | VDD falls and rises of 0.2 V that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 |
 | Wakes at power-on with EN high and after a dip to 1.5 V | 0 | 0 | 0 | 0 |
 | Wakes on a 2 V/s ramp after them | 1 | 1 | 1 | 1 |
-| Leakage onto VF, percent of one cell (ff only) | at most 1 | | | 0.41 |
+| Leakage onto VF, percent of one cell (ff only) | at most 1 | | | 0.41, first of four states |
 
 The low-range threshold holds within 1.8 percent from 0 to 70 C at tt (crossing runs). The slow and
 fast corners keep 50 and 44 percent of slope margin to the 0.5 and 2 V/s test ramps, and 25 and 20
@@ -148,7 +148,11 @@ error in the margin bench at slow, and the margin bench at slow wakes on all thr
 This is on signoff/pending as a fault of the simulator on this deck, together with the rows of the
 model, the counter and its flow, which are not built yet, and the other open items.
 
-The last line of that run was SIGNOFF FAIL, for that row alone, before it went on the pending list.
+The leakage bench at the fast corner had finished only the first of its four states, at 0.41
+percent, when this was written, so the run's last line is not recorded here. A whole run of the
+leakage bench on the drawn core earlier the same day gave 0.41 percent at worst. The bench takes
+about 30 minutes of CPU a state, so leakage_vf is on the pending list too. The rows above were all
+met in that run except ramps_fast at slow, which was not measured.
 
 ## Running it
 

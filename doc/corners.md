@@ -66,18 +66,18 @@ The range ratio at ff transistors with wcs passives, 8.27 on the first cut, is n
 30 samples each at slow and at fast. It has not been completed on the drawn core. The 100-sample run
 (`signoff sim signoff/bobra.toml threshold --corner tt --samples 100`, started on 2026-12-22 before
 the WAKE down-shifter got longer devices, which the threshold bench does not reach because its
-trials end at the stage output A) had finished 50 samples when this page was written. The figures
-below are taken from the logs of those 50 samples, read one by one, not from signoff's table,
-which is written only at the end of the run. The 30-sample runs of the ramps and margin benches
-were not started for lack of time.
+trials end at the stage output A) was stopped after 67 samples had finished, to leave the
+machine to the CI run. The figures below are taken from the logs of those 67 samples, read one
+by one, not from signoff's table, which is written only at the end of the run. The 30-sample runs
+of the ramps and margin benches were not started for lack of time.
 
-| Figure, 50 samples at tt | Mean | Sigma | Least | Greatest | Limit | Samples outside |
+| Figure, 67 samples at tt | Mean | Sigma | Least | Greatest | Limit | Samples outside |
 |---|---|---|---|---|---|---|
-| Range ratio | 9.857 | 0.437 | 8.94 | 11.06 | 8 to 12 | none |
-| Low-range threshold (V/s) | 0.976 | 0.050 | 0.874 | 1.075 | 0.7 to 1.3 | none |
+| Range ratio | 9.863 | 0.430 | 8.94 | 11.06 | 8 to 12 | none |
+| Low-range threshold (V/s) | 0.980 | 0.049 | 0.874 | 1.075 | 0.7 to 1.3 | none |
 
 The sigma of the range ratio is 4.4 percent of its mean, so 8.0 lies
-4.2 sigma below the mean. The 10 samples of each corner in the CI run give
+4.3 sigma below the mean. The 10 samples of each corner in the CI run give
 the range ratio from 9.16 to 10.48 at tt, 9.02 to 10.53 at slow and 9.33 to 10.38 at fast, and the
 low-range threshold from 0.675 V/s at slow to 1.494 V/s at fast, inside the 0.6 and 1.67 V/s ramps
 of the margin rows.

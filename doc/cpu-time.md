@@ -31,4 +31,7 @@ CI. Its bench sets minutes = 45, so that signoff's default limit of 30 minutes d
 
 ## Whole CI run
 
-The clean-clone CI run of 2026-12-22 on 8 cores took about an hour, most of it in `signoff run signoff/bobra.toml`, well over the 30-minute aim. The 33 runs of the threshold bench and the leakage bench at the fast corner take most of it. Splitting the leakage bench into one run per state would let its states run side by side.
+The clean-clone CI run of 2026-12-22 on 8 cores took about an hour, most of it in
+`signoff run signoff/bobra.toml`, well over the 30-minute aim. The 33 runs of the threshold bench
+and the leakage bench at the fast corner take most of it. Splitting the leakage bench into one run
+per state would let its states run side by side.
