@@ -69,8 +69,8 @@ xclampa A EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 * host. The 4/4 pMOS gate, about 80 fF, makes A follow VDD. The kick and the load still move it.
 xacap VDD A VDD VDD sg13_hv_pmos w=4u l=4u
 
-* bias from IS, 0.9 nA into a 10-unit input
-* 1/10 units give the starved currents near 90 pA. The pMOS diode gives PBIAS for the sources.
+* bias from IS, about 0.7 nA into a 10-unit input
+* 1/10 units give the starved currents near 70 pA. The pMOS diode gives PBIAS for the sources.
 xbiasin IS IS VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xbiasclamp IS ENB_HV VSS VSS sg13_hv_nmos w=0.5u l=1u
 xbiasp PBIAS IS VSS VSS sg13_hv_nmos w=1u l=10u

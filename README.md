@@ -145,7 +145,7 @@ At slow, ngspice stopped with "Timestep too small" at the trip of the third 2 V/
 bench, after the first two had woken, so ramps_fast is not measured there. The same deck measured
 three of three in the CI run before the WAKE down-shifter got longer devices, which cleared the same
 error in the margin bench at slow, and the margin bench at slow wakes on all three 1.67 V/s ramps.
-This is on signoff/pending as a fault of the simulator on this deck, together with the rows of the
+This is on signoff/pending as an open item, together with the rows of the
 model, the counter and its flow, which are not built yet, and the other open items.
 
 The leakage bench at the fast corner had finished only the first of its four states, at 0.41
