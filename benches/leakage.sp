@@ -3,7 +3,7 @@
 * VF is the ground of this deck and VSS sits below it
 * Each cmim unit has 55 mohm in series, so with VF at 3 V the rounding of one node voltage alone
 * reads as about 8 fA in its branch. With VF at 0 V the currents onto VF resolve to attoamperes.
-.param held={vdd-0.1} armed=1
+.param held={vdd-0.1} armed=1 state=0
 vss vss 0 {-held}
 vdd vdd vss {vdd}
 vddl vddl vss {vddl}
@@ -52,93 +52,77 @@ vunit vdd vfunit 0
 xunit vdd vss vfunit ipa enb_hv vss vdd bobra_diode_array
 
 .csparam supply={vdd}
+.csparam state={state}
 
 .control
 set num_threads=1
 
-* runs: armed at VDD - 0.1 V, at VDD - 0.3 V and at rest, then power-down with VF parked at VSS
-* Rest is the voltage of a live segment node of the array in the first run, where one diode
-* carries one sink. In power-down the detector's park switch is what holds VF, so the sum there is
-* the current of the other blocks, which that switch holds.
-let worst_pct = 0
+* states 0, 1 and 2: armed with VF at VDD - 0.1 V, VDD - 0.2 V and VDD - 0.3 V; state 3: power-down
+* with VF parked at VSS
+* The armed states span the rest voltage of VF, VDD - 0.14 V at the fast corner. In power-down the
+* detector's park switch is what holds VF, so the sum there is the current of the other blocks,
+* which that switch holds.
+let level = supply - 0.1 - 0.1 * state
+let armedflag = 1
 let unit = 0
-let rest = 0
-let run = 0
-while run lt 4
-  let level = supply - 0.1
-  let armedflag = 1
-  if run eq 1
-    let level = supply - 0.3
-  end
-  if run eq 2
-    let level = rest
-  end
-  if run eq 3
-    let level = 0
-    let armedflag = 0
-  end
+
+* unit sink current of power-down from a short armed run, since the reference is off then
+if state eq 3
   alterparam held = $&level
-  alterparam armed = $&armedflag
   reset
-  tran 1m 0.1
-
-  * idle currents, averaged over the second half of the run
-  meas tran detectorin avg i(vdetector) from=50m to=0.1
-  meas tran thresholdin avg i(vthreshold) from=50m to=0.1
-  meas tran arrayin avg i(varray) from=50m to=0.1
-  meas tran unitin avg i(vunit) from=50m to=0.1
-  meas tran segment avg v(xarray.seg1) from=50m to=0.1
-  meas tran enable avg v(en_hv) from=50m to=0.1
-  let enable = enable + level
-
-  * state of the run
-  * An armed run must have EN_HV at VDD and the sink current of the first run within 10 percent.
-  if armedflag
-    if enable lt 0.9 * supply
-      echo "EN_HV at $&enable V in an armed run"
-      quit 1
-    end
-    if run gt 0
-      if abs(unitin - unit) gt 0.1 * unit
-        echo "sink current $&unitin A against $&unit A in the first run"
-        quit 1
-      end
-    end
-  else
-    if enable gt 0.1 * supply
-      echo "EN_HV at $&enable V in power-down"
-      quit 1
-    end
-  end
-  let leakage = -(detectorin + thresholdin + arrayin)
-  if run eq 3
-    let leakage = -(thresholdin + arrayin)
-  end
-  if run eq 0
-    let unit = unitin
-    let rest = segment + level
-    if unit lt 1e-12
-      echo "sink current of $&unit A in the unit array, so the reference has not started"
-      quit 1
-    end
-  end
-  let percent = 100 * abs(leakage) / unit
-  if percent gt worst_pct
-    let worst_pct = percent
-  end
-  let detectorfa = -1e15 * detectorin
-  let thresholdfa = -1e15 * thresholdin
-  let arrayfa = -1e15 * arrayin
-  let leakagefa = 1e15 * leakage
-  echo "run $&run armed $&armedflag VF at $&level V: detector $&detectorfa fA, threshold $&thresholdfa fA, array $&arrayfa fA, sum $&leakagefa fA, $&percent percent of one sink"
-  let run = run + 1
+  tran 1m 10m
+  meas tran armedunit avg i(vunit) from=5m to=10m
+  let unit = armedunit
   destroy all
+  let level = 0
+  let armedflag = 0
 end
+alterparam armed = $&armedflag
+alterparam held = $&level
+reset
+tran 1m 0.1
 
+* idle currents, averaged over the second half of the run
+meas tran detectorin avg i(vdetector) from=50m to=0.1
+meas tran thresholdin avg i(vthreshold) from=50m to=0.1
+meas tran arrayin avg i(varray) from=50m to=0.1
+meas tran unitin avg i(vunit) from=50m to=0.1
+meas tran enable avg v(en_hv) from=50m to=0.1
+let enable = enable + level
+
+* state of the run
+* An armed run must have EN_HV at VDD and a power-down run EN_HV at VSS, and each a unit sink
+* current, or the reference has not started in the operating point.
+if armedflag
+  if enable lt 0.9 * supply
+    echo "EN_HV at $&enable V in an armed run"
+    quit 1
+  end
+else
+  if enable gt 0.1 * supply
+    echo "EN_HV at $&enable V in power-down"
+    quit 1
+  end
+end
+let leakage = -(detectorin + thresholdin + arrayin)
+if state eq 3
+  let leakage = -(thresholdin + arrayin)
+else
+  let unit = unitin
+end
+if unit lt 1e-12
+  echo "sink current of $&unit A in the unit array, so the reference has not started"
+  quit 1
+end
+let detectorfa = -1e15 * detectorin
+let thresholdfa = -1e15 * thresholdin
+let arrayfa = -1e15 * arrayin
+let leakagefa = 1e15 * leakage
+echo "state $&state armed $&armedflag VF at $&level V: detector $&detectorfa fA, threshold $&thresholdfa fA, array $&arrayfa fA, sum $&leakagefa fA"
 let unit_pa = 1e12 * unit
-let rest_v = rest
+let vf_pct = 100 * abs(leakage) / unit
 echo "unit_pa = $&unit_pa"
-echo "rest_v = $&rest_v"
-echo "worst_pct = $&worst_pct"
+echo "vf_v = $&level"
+echo "vf_pct = $&vf_pct"
 .endc
 .end

@@ -22,6 +22,9 @@ rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv
+* pad and route to the macro, an estimate
+* Without it ngspice stopped with "Timestep too small" at a trip of this deck at the slow corner.
+cpad pie 0 200f
 
 * EN and RANGE from kit inverters on VDDL, low range
 ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)

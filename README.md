@@ -105,7 +105,8 @@ were made.
 
 ## Results
 
-All figures come from the clean-clone CI run of `signoff run signoff/bobra.toml` on 2026-12-22. The
+The figures come from the clean-clone CI run of `signoff run signoff/bobra.toml` on 2026-12-22,
+except where a row names a later run of `signoff sim` on the same day. The
 detector, the diode array and the threshold stage are simulated from their extracted layouts, and
 the reference and the level shifter from their schematics with estimated wire loads, so signoff
 labels every row "on the schematic". The range ratio gives the least and greatest of 10 mismatch
@@ -119,7 +120,7 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | Range ratio, 10 samples | 8 to 12 | 9.16 to 10.48 | 9.02 to 10.53 | 9.33 to 10.38 |
 | Low-range threshold of the 10 samples (V/s) | | 0.896 to 1.068 | 0.675 to 0.818 | 1.263 to 1.494 |
 | Threshold spread, stretch (V/s) | 0.7 to 1.4 | 0.985 | 0.752 | 1.388 |
-| Wakes on enable, on three 0.5 V/s ramps, on three 2 V/s ramps | 0, 0, 3 | 0, 0, 3 | 0, 0, not measured | 0, 0, 3 |
+| Wakes on enable, on three 0.5 V/s ramps, on three 2 V/s ramps, with the pad capacitance (ramps reruns) | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 |
 | Wakes on three ramps each at 0.6, 1.67, 6 and 16.7 V/s | 0, 3, 0, 3 | 0, 3, 0, 3 | 0, 3, 0, 3 | 0, 3, 0, 3 |
 | Right decisions of four impacts over both ranges | 4 | 4 | 4 | 4 |
 | Enable to armed (ms) | at most 2 | 0.56 | 0.81 | 0.51 |
@@ -132,7 +133,11 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | VDD falls and rises of 0.2 V that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 |
 | Wakes at power-on with EN high and after a dip to 1.5 V | 0 | 0 | 0 | 0 |
 | Wakes on a 2 V/s ramp after them | 1 | 1 | 1 | 1 |
-| Leakage onto VF, percent of one cell (ff only) | at most 1 | | | 0.41, first of four states |
+| Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only, state reruns) | at most 1 | | | 0.41, 0.29, 0.17, 5e-8 |
+| Model threshold against the transistors' (percent, model bench runs) | -15 to 15 | 0.70 | 2.12 | -3.44 |
+| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range (cosim runs) | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | not finished |
+| Counter testbench failures, unknown outputs after reset (logic run) | 0, 0 | 0, 0 | | |
+| Flow: route violations, setup and hold slack in ns at the slow and fast library corners (flow run) | 0, at least 0 | 0, 799999.1, 0.125 | | |
 
 The low-range threshold holds within 1.8 percent from 0 to 70 C at tt (crossing runs). The slow and
 fast corners keep 50 and 44 percent of slope margin to the 0.5 and 2 V/s test ramps, and 25 and 20
@@ -141,26 +146,22 @@ margin rows' 0.6 to 1.67 V/s. Both stretch rows are met at the locked corners. T
 transistor corners against the passive corners, which CI does not run, miss the 0.7 to 1.4 V/s
 stretch row (doc/corners.md).
 
-At slow, ngspice stopped with "Timestep too small" at the trip of the third 2 V/s ramp of the ramps
-bench, after the first two had woken, so ramps_fast is not measured there. The same deck measured
-three of three in the CI run before the WAKE down-shifter got longer devices, which cleared the same
-error in the margin bench at slow, and the margin bench at slow wakes on all three 1.67 V/s ramps.
-This is on signoff/pending as an open item, together with the rows of the
-model, the counter and its flow, which are not built yet, and the other open items.
-
-The leakage bench at the fast corner had finished only the first of its four states, at 0.41
-percent, when this was written, so the run's last line is not recorded here. A whole run of the
-leakage bench on the drawn core earlier the same day gave 0.41 percent at worst. The bench takes
-about 30 minutes of CPU a state, so leakage_vf is on the pending list too. The rows above were all
-met in that run except ramps_fast at slow, which was not measured.
+The first CI run lost the ramps run at slow to "Timestep too small" at the trip of its third 2 V/s
+ramp. With 0.2 pF of pad capacitance at PIE in the ramps bench, the reruns met all three rows at tt,
+slow and fast (doc/failures/timestep-gate-nodes.md). The leakage bench now runs one state a run. The
+model, d_cosim, logic and flow figures come from `signoff sim` runs of their benches on 2026-12-22 by
+`signoff sim signoff/bobra.toml BENCH --corner NAME`, not from a CI run. The d_cosim run at fast had
+not finished when this was written. doc/datasheet.md gathers these figures with the run that made
+each.
 
 ## Running it
 
-You need the tool `signoff`, ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under
-PDK_ROOT and Python 3 with pytest, numpy and scipy (`make test` installs the Python packages where
-they are missing). signoff is the project's sign-off and its last line is the verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, where each open
-item stands with its reason.
+You need the tool `signoff`, ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenSTA, OpenROAD-flow-scripts under FLOW_HOME, Magic, Netgen and KLayout, the IHP SG13G2 kit under
+PDK_ROOT and Python 3 with pytest, numpy, scipy and matplotlib (`make test` installs the Python
+packages where they are missing). signoff is the project's sign-off and its last line is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
+signoff/pending, where each open item stands with its reason.
 
 On a fresh machine, this runs the main job, the channel at tt deciding four impacts on both ranges:
 
@@ -179,14 +180,25 @@ configuration in signoff/:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from corners/crossings.toml |
 | `make mismatch` | the range ratio with 100 samples at tt, and the ramps and margin benches with 30 samples at slow and fast |
 | `make tolerance` | the threshold and ramps benches at tt with gmin and abstol at 1e-17, and without the 10 fF node floor |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model/ |
+| `make model-records` | the long records on the model under doc/model/ |
+| `make cosim` | the counter compiled by Verilator for d_cosim into build/cosim/ |
+| `make logic` | the counter's testbench and reset test in Icarus Verilog |
+| `make flow` | the counter through the stock OpenROAD flow, into build/flow/ |
+| `make noise` | the noise of VF against VR from .noise at the three corners, doc/noise.md |
+| `make datasheet-data`, `make datasheet-plots` | the runs behind the datasheet's plots, and the plots under doc/datasheet/ |
 
-The last three are not run by CI. doc/corners.md records their results.
+`make test` builds the layouts, the model and the co-simulation library before it runs signoff.
+`make crossings`, `make mismatch`, `make tolerance`, `make model-records`, `make noise` and the
+datasheet targets are not run by CI. doc/corners.md, doc/model/, doc/noise.md and doc/datasheet.md
+record their results.
 
 ## Benches
 
 The benches under benches/ are plain ngspice decks that include spice/bobra_channel.spice. The
 piezo patch is a ramp source behind 25.2 nF and 100 ohm of electrodes and leads, with 100 Gohm of
-leakage and the kit's pad clamps from PIE to both rails. EN and RANGE come from kit inverters on
+leakage and the kit's pad clamps from PIE to both rails. The ramps bench also carries 0.2 pF of
+pad and route capacitance at PIE (doc/failures/timestep-gate-nodes.md says why). EN and RANGE come from kit inverters on
 VDDL, and WAKE drives a kit inverter. A test ramp rises 1.5 V at its slope, returns in 10 ms and
 rests 1 s.
 
@@ -201,11 +213,103 @@ rests 1 s.
 | impact | impacts of 1e3, 1e4 and 1e5 V/s that return as fast, on each range |
 | rail | a 0.2 V fall and rise of VDD in 10 ms on each range, with the patch still, at 0, 27 and 70 C |
 | poweron | VDD rising in 1 ms with EN high, a dip to 1.5 V for 1 ms while armed, then a 2 V/s ramp |
-| leakage | at the fast corner, the current onto VF from every block but the diodes and sinks, armed and in power-down, against one cell's sink current |
+| leakage | at the fast corner, the current onto VF from every block but the diodes and sinks against one cell's sink current, one run for each state: armed with VF at VDD - 0.1, 0.2 and 0.3 V, and in power-down |
+| cosim | the event counter in ngspice through d_cosim on the channel, after reset one 20 V/s ramp on the high range, then a 1e3 V/s impact on each range with RANGE changed between them |
 | detector_cc, diode_array_current, threshold_trip | the rows of the drawn blocks' own configurations |
 
 Every simulation runs with gmin and abstol at 1e-15, reltol at 1e-4, trtol=1, 10 fF from every node
 to ground and vntol of 10 uV, set in each configuration. doc/failures/ says why.
+
+The cosim bench runs the event counter in ngspice as a d_cosim instance on the extracted core. Run
+`make cosim` before signoff. It compiles rtl/bobra_counter.sv with Verilator through ngspice's
+vlnggen script into build/cosim/bobra_counter_cosim.so, which the deck names under $ROOT, the
+project's root as signoff gives it. The deck stops when the library is missing. vlnggen orders the
+ports of the top module by itself, so rtl/bobra_counter_cosim.sv gathers them into one input and
+one output vector. Clock and reset come from kit cells on VDDL with 1 us edges. The adc_bridges at
+VDDL/2 pass them, WAKE and RANGE to the counter, and dac_bridges return both counts.
+
+Each clock period costs the channel about 20 s of CPU at tt, because every edge forces short time
+steps on the whole circuit. The 1 kHz clock therefore runs in bursts of 35 periods in all, across
+the release of reset, while WAKE of the test ramp is high, and around each impact. To show that no
+wake fell outside a burst, the bench also counts the rises of WAKE, and each must have its count.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| cosim_count | count_high after the 20 V/s ramp | exactly 1 | 1 | SLOWCOUNT | FASTCOUNT |
+| cosim_fast_high | count_high increment of the 1e3 V/s impact on the high range | exactly 1 | 1 | SLOWHIGH | FASTHIGH |
+| cosim_fast_low | count_low increment of the 1e3 V/s impact on the low range | exactly 1 | 1 | SLOWLOW | FASTLOW |
+| cosim_wrong_range | changes of the other range's count | 0 | 0 | SLOWWRONG | FASTWRONG |
+| cosim_uncounted | rises of WAKE without a count | 0 | 0 | SLOWUNCOUNTED | FASTUNCOUNTED |
+| CPU time (min) | | | 17.5 | SLOWCPU | FASTCPU |
+
+These figures come from `signoff sim signoff/bobra.toml cosim --corner CORNER` on 2026-12-22, not
+from a CI run.
+
+## Event counter
+
+rtl/bobra_counter.sv counts the impacts that WAKE reports, one count for each range, on a 1 kHz
+clock from the host. WAKE and RANGE each pass through a two-flop synchroniser. The debounce moves
+its level only after three equal synchronised samples, so a WAKE pulse that spans fewer than three
+rising clock edges is never counted, and a low gap that spans fewer than three edges joins two pulses
+into one impact. An impact is accepted when the debounced level rises, and RANGE as synchronised at
+that edge selects the count. Each count is 8 bits wide and holds at 255. reset_n clears the counter
+at once, without a clock, and its release takes effect at the second rising edge after reset_n
+rises. A WAKE pulse that is still high at release is a new rising level and counts once.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clock | input | 1 | 1 kHz counter clock |
+| reset_n | input | 1 | asynchronous reset, active low |
+| wake | input | 1 | WAKE of the macro, asynchronous |
+| range_high | input | 1 | level of RANGE, high for the high range, asynchronous |
+| count_low | output | 8 | impacts accepted on the low range, saturating at 255 |
+| count_high | output | 8 | impacts accepted on the high range, saturating at 255 |
+
+The edges count rising clock edges after the event.
+
+| Step | Edge | Time at 1 kHz |
+|---|---|---|
+| first synchronised sample of a WAKE edge | 2nd | 1 to 2 ms |
+| third equal sample | 4th | 3 to 4 ms |
+| impact counted, or debounced level low again | 5th | 4 to 5 ms |
+| RANGE sample used for that count | 3rd | 2 to 3 ms |
+| counter out of reset after reset_n rises | 2nd | 1 to 2 ms |
+| WAKE pulse or gap always seen | | 3 ms or longer |
+| WAKE pulse or gap never seen | | shorter than 2 ms |
+
+The macro holds WAKE high for at least 12 ms, so every wake counts once. Between 2 and 3 ms a
+pulse counts or not with its phase against the clock.
+
+benches/logic/ holds the counter's two SystemVerilog benches, which run in Icarus Verilog
+(iverilog -g2012) by `make logic` and as the command bench logic. The testbench drives WAKE as the
+channel's stretched pulse and checks impacts on both ranges, the latency above, pulses and gaps over
+two and three edges, back-to-back impacts, a RANGE change before and after acceptance, reset during
+a pulse and saturation of both counts, and then runs 400 random pulses against a reference model
+with a fixed seed. It prints `failures = N`. The reset test asserts reset from the power-up state,
+during a pulse and with the clock held, and counts the unknown (x or z) outputs after reset as
+`reset_unknowns = N`. The planted fault counter_debounce_two takes the debounce down to two samples
+and must fail logic_bench.
+
+flow/run.sh takes the counter through the stock OpenROAD-flow-scripts flow under $FLOW_HOME, on
+ihp-sg13g2 and sg13g2_stdcell, with flow/config.mk and the 1 kHz constraints of
+flow/constraint.sdc. `make flow` runs it in build/flow, and the command bench flow runs it in its
+own signoff folder. The flow repairs at the slow and fast library corners together. OpenSTA then
+times the final netlist with the flow's RC extraction at each corner alone, with every cell and
+wire delay derated by 5 percent (0.95 early, 1.05 late). scripts/flow_figures.py reads the router's
+violation count and the worst slacks from those reports. The run takes 2 to 3 minutes on one
+core.
+
+| Figure | Value | Corner |
+|---|---|---|
+| logic.failures | 0 | none (RTL) |
+| logic.reset_unknowns | 0 | none (RTL) |
+| flow.route_violations | 0 | |
+| flow.setup_slack_ns | 799999.1 | slow, 1.08 V, 125 C, on the count outputs against 200 us of output delay |
+| flow.hold_slack_ns | 0.1246 | fast, 1.32 V, -40 C, synchroniser second stage |
+| die | 114.5 x 114.5 um, 25 flip-flops, 122 cells | |
+
+These figures come from `signoff sim signoff/bobra.toml logic` and `signoff sim signoff/bobra.toml
+flow` on 2026-12-22, not from a CI run.
 
 ## Tools
 

@@ -96,3 +96,11 @@ abstol at 1e-17 (corners/tolerance_gmin.toml) and without the 10 fF node floor
 
 So the check stands open on signoff/pending. The run with gmin at 1e-17 needs a longer limit than
 signoff's default, and the threshold bench has not been run without the node floor at all.
+
+## Ramps with 30 mismatch samples
+
+`signoff sim corners/mismatch.toml ramps --corner slow --samples 30` and the same at fast ran on
+2026-12-22, with the pad capacitance in the ramps bench. At fast every one of the 30 samples met
+ramps_slow, ramps_fast and enable_quiet (0, 3 and 0 wakes). At slow 28 samples met all three rows
+and 2 gave no value, because ngspice stopped with "Timestep too small" on the lead node (sample 12
+at 13.10 s, during a 2 V/s ramp). The margin benches with 30 samples were not run.

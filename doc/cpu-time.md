@@ -25,13 +25,21 @@ was set to 1e-4. Each about doubles with reltol=1e-4.
 | rail, at three temperatures | 27 s |
 | leakage, at the fast corner | 365 s |
 
-The leakage bench holds VF by a source and lets each of its four states settle for 0.1 s. With
-reltol=1e-4 it took 27 minutes of CPU time at the fast corner, which is the longest single run of
-CI. Its bench sets minutes = 45, so that signoff's default limit of 30 minutes does not cut it off.
+The leakage bench holds VF by a source and lets each state settle for 0.1 s. With reltol=1e-4 a state
+takes 2 to 15 minutes of CPU time at the fast corner, so each state is a run of its own and the four
+run side by side (doc/failures/leakage-bench-time.md). Runs of `signoff sim signoff/bobra.toml leakage
+--corner fast --at state=N` on 2026-12-22, on a machine shared with other simulations, took 17, 11,
+18 and 7 minutes of wall time for states 0 to 3. The leakage bench is listed first in
+signoff/bobra.toml, so that these long runs start first.
+
+A trial of the threshold bench at slow spends about two thirds of its CPU time in the 0.4 s from
+enable to the ramp (13.9 s of 20.8 s for a 0.75 V/s trial run directly in ngspice on 2026-12-22). A
+variant that started each trial from the armed operating point instead took 7 to 16 s for a low-range
+trial, but 34 to 48 s for a high-range trial, and the whole bisection took 286 s against 294 s, so it
+was not kept. Both gave the same thresholds.
 
 ## Whole CI run
 
 The clean-clone CI run of 2026-12-22 on 8 cores took about an hour, most of it in
 `signoff run signoff/bobra.toml`, well over the 30-minute aim. The 33 runs of the threshold bench
-and the leakage bench at the fast corner take most of it. Splitting the leakage bench into one run
-per state would let its states run side by side.
+take most of it.

@@ -51,3 +51,20 @@ were pushed below VSS. A 0.5/10 header in the range latch, which lets its output
 100 ns, cleared the enable case. Every simulation also runs with reltol=1e-4 now, as the kit notes
 advise for SG13G2's MOS models. It doubles the CPU time of the threshold bench (74 s to 148 s at tt)
 and moved neither of its thresholds in the fourth digit.
+
+The clean-clone CI run of 2026-12-22 lost the ramps run at ss, 3.0 V, 0 C, with "Timestep too
+small" on the lead node of the bench patch at 16.63 s, during the trip of the third 2 V/s ramp.
+That voided the run, so ramps_slow and enable_quiet at slow failed with ramps_fast. The same deck,
+run alone, stopped at the same time. It took millisecond steps up to that point, and the step that
+failed started from a point where the trip stage's output was already falling, so Newton failed
+there at every step size. Raising itl4 to 100 did not help, and neither did a limit of 1 ms on the
+step, which also took four times the CPU time. The deck ran through with the kit's pad clamps taken
+off PIE, with the clamps moved behind the 100 ohm lead, with a copy of the clamp models without
+their series resistance or without their recombination current, and with 0.2 pF from PIE to
+ground. Since every one of these small changes removed the stop, none of them is a cause.
+
+The ramps bench now carries 0.2 pF from PIE to ground, an estimate of the pad and the route that
+the patch reaches the macro through. With it the ramps bench met its three rows at tt, slow and fast
+(`signoff sim signoff/bobra.toml ramps --corner NAME`, 2026-12-22). The other benches do not carry it,
+because each of them ran through in that CI run and the same change would move every one of their
+runs again.
