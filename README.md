@@ -135,7 +135,7 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | Wakes on a 2 V/s ramp after them | 1 | 1 | 1 | 1 |
 | Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only, state reruns) | at most 1 | | | 0.41, 0.29, 0.17, 5e-8 |
 | Model threshold against the transistors' (percent, model bench runs) | -15 to 15 | 0.70 | 2.12 | -3.44 |
-| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range (cosim runs) | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | not finished |
+| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range (cosim runs) | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | not measured, over 60 minutes |
 | Counter testbench failures, unknown outputs after reset (logic run) | 0, 0 | 0, 0 | | |
 | Flow: route violations, setup and hold slack in ns at the slow and fast library corners (flow run) | 0, at least 0 | 0, 799999.1, 0.125 | | |
 
@@ -150,8 +150,8 @@ The first CI run lost the ramps run at slow to "Timestep too small" at the trip 
 ramp. With 0.2 pF of pad capacitance at PIE in the ramps bench, the reruns met all three rows at tt,
 slow and fast (doc/failures/timestep-gate-nodes.md). The leakage bench now runs one state a run. The
 model, d_cosim, logic and flow figures come from `signoff sim` runs of their benches on 2026-12-22 by
-`signoff sim signoff/bobra.toml BENCH --corner NAME`, not from a CI run. The d_cosim run at fast had
-not finished when this was written. doc/datasheet.md gathers these figures with the run that made
+`signoff sim signoff/bobra.toml BENCH --corner NAME`, not from a CI run. The d_cosim run at fast did
+not finish within 60 minutes, so its rows are on signoff/pending. doc/datasheet.md gathers these figures with the run that made
 each.
 
 ## Running it
@@ -228,22 +228,24 @@ ports of the top module by itself, so rtl/bobra_counter_cosim.sv gathers them in
 one output vector. Clock and reset come from kit cells on VDDL with 1 us edges. The adc_bridges at
 VDDL/2 pass them, WAKE and RANGE to the counter, and dac_bridges return both counts.
 
-Each clock period costs the channel about 20 s of CPU at tt, because every edge forces short time
-steps on the whole circuit. The 1 kHz clock therefore runs in bursts of 35 periods in all, across
-the release of reset, while WAKE of the test ramp is high, and around each impact. To show that no
-wake fell outside a burst, the bench also counts the rises of WAKE, and each must have its count.
+Each clock period costs the channel about 20 s of CPU at tt and more at slow and fast, because
+every edge forces short time steps on the whole circuit. The 1 kHz clock therefore runs in bursts
+of 35 periods in all, across the release of reset, while WAKE of the test ramp is high, and around
+each impact. To show that no wake fell outside a burst, the bench also counts the rises of WAKE,
+and each must have its count.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| cosim_count | count_high after the 20 V/s ramp | exactly 1 | 1 | SLOWCOUNT | FASTCOUNT |
-| cosim_fast_high | count_high increment of the 1e3 V/s impact on the high range | exactly 1 | 1 | SLOWHIGH | FASTHIGH |
-| cosim_fast_low | count_low increment of the 1e3 V/s impact on the low range | exactly 1 | 1 | SLOWLOW | FASTLOW |
-| cosim_wrong_range | changes of the other range's count | 0 | 0 | SLOWWRONG | FASTWRONG |
-| cosim_uncounted | rises of WAKE without a count | 0 | 0 | SLOWUNCOUNTED | FASTUNCOUNTED |
-| CPU time (min) | | | 17.5 | SLOWCPU | FASTCPU |
+| cosim_count | count_high after the 20 V/s ramp | exactly 1 | 1 | 1 | not measured |
+| cosim_fast_high | count_high increment of the 1e3 V/s impact on the high range | exactly 1 | 1 | 1 | not measured |
+| cosim_fast_low | count_low increment of the 1e3 V/s impact on the low range | exactly 1 | 1 | 1 | not measured |
+| cosim_wrong_range | changes of the other range's count | 0 | 0 | 0 | not measured |
+| cosim_uncounted | rises of WAKE without a count | 0 | 0 | 0 | not measured |
+| CPU time (min) | | | 17.5 | 55.6 | over 60, stopped |
 
 These figures come from `signoff sim signoff/bobra.toml cosim --corner CORNER` on 2026-12-22, not
-from a CI run.
+from a CI run. At fast, signoff stopped ngspice at the bench's limit of 60 minutes, so no row is
+measured there. An earlier fast run had also passed 28 minutes of CPU without finishing.
 
 ## Event counter
 

@@ -125,9 +125,9 @@ nothing.
 | Wakes on a 2 V/s ramp after power-on and the dip | 1 | 1 | 1 | 1 | A |
 | Leakage onto VF, percent of one cell's sink current, worst of four states | at most 1 | | | 0.41 | J |
 | Model threshold against the transistors' (percent) | -15 to 15 | +0.70 | +2.12 | -3.44 | F |
-| High-range count of one 20 V/s ramp, counter through d_cosim | 1 | 1 | 1 | not yet run | I |
-| Counts of one 1e3 V/s impact on each range, counter through d_cosim | 1 and 1 | 1 and 1 | 1 and 1 | not yet run | I |
-| Counts on the range that was not selected, counter through d_cosim | 0 | 0 | 0 | not yet run | I |
+| High-range count of one 20 V/s ramp, counter through d_cosim | 1 | 1 | 1 | not measured, over 60 minutes | I |
+| Counts of one 1e3 V/s impact on each range, counter through d_cosim | 1 and 1 | 1 and 1 | 1 and 1 | not measured, over 60 minutes | I |
+| Counts on the range that was not selected, counter through d_cosim | 0 | 0 | 0 | not measured, over 60 minutes | I |
 | Noise of VF - VR at rest, low range, 10 uHz to 1 MHz (mV rms) | | 0.127 | 0.124 | 0.132 | H |
 
 In run A, ngspice stopped with "Timestep too small" during the third 2 V/s ramp of the ramps bench
@@ -270,8 +270,8 @@ counter, gives the full timing.
 
 The cosim bench runs the counter in ngspice through d_cosim on the extracted core. After reset it
 counts one 20 V/s ramp on the high range, then one 1e3 V/s impact on each range with RANGE changed
-between them. At tt and slow every count was right in run I. The fast corner had not finished when
-this page was written.
+between them. At tt and slow every count was right in run I. At the fast corner the run did not
+finish within 60 minutes, so those rows are open.
 
 ## Layout
 
@@ -308,7 +308,7 @@ stretch row, which gates nothing, missed at two crossings outside CI.
 | Item | Limit | Best figure | State |
 |---|---|---|---|
 | Model threshold against the transistors' | within 15 percent at every corner | +0.70, +2.12 and -3.44 percent at tt, slow and fast | met in run F, not yet in a CI run |
-| Counter through d_cosim, count of one 20 V/s ramp | 1 | 1 at tt and slow | fast not yet run |
+| Counter through d_cosim, count of one 20 V/s ramp | 1 | 1 at tt and slow | fast not measured, the run took over 60 minutes |
 | Range ratio with 100 mismatch samples at tt | 8 to 12 | 8.94 to 11.06 over 67 samples | stopped after 67 samples |
 | Ramps and margin benches with 30 mismatch samples at slow and fast | as their rows | not run | not started |
 | Tolerance check, gmin and abstol at 1e-17 and no node floor | figures unchanged | under 0.03 percent on earlier netlists | not finished on the drawn core |
