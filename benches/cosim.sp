@@ -22,8 +22,15 @@ vramp ramp 0 pwl(0 0
 + {tc} 0 {tc+edge/6} 0.25 {tc+edge/3} 0.5 {tc+edge/2} 0.75 {tc+2*edge/3} 1 {tc+5*edge/6} 1.25
 + {tc+edge} 1.5 {tc+7*edge/6} 1.25 {tc+4*edge/3} 1 {tc+3*edge/2} 0.75 {tc+5*edge/3} 0.5
 + {tc+11*edge/6} 0.25 {tc+2*edge} 0)
-* piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
-cpiezo ramp lead 25.2n
+* piezo patch: its charge source across 25.2 nF, behind 100 ohm of electrodes and leads, 100 Gohm
+* leakage, the kit's pad clamps
+* The source current is 25.2 nF times the slope of RAMP, the patch's open-circuit voltage, read
+* through a copy of the capacitance. With RAMP in series with the patch, Newton held the source's
+* branch current to abstol through 25.2 nF and stalled the step after every breakpoint.
+csense ramp sense 25.2n
+vsense sense 0 0
+fpiezo 0 lead vsense 1
+cpiezo lead 0 25.2n
 rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
@@ -37,17 +44,11 @@ xinven en enb vddl 0 sg13g2_inv_1
 xinvrange range rangeb vddl 0 sg13g2_inv_1
 xinvreset reset_n resetb vddl 0 sg13g2_inv_1
 
-* 1 kHz clock in bursts, through a kit buffer on VDDL
-* Each clock period costs the channel about 20 s of CPU, so the clock runs only in bursts. Three
-* rising edges span the release of reset. Six start 62.5 ms into the test ramp, where WAKE is high
-* from about 15 ms to 100 ms at every corner. Each impact gets five edges before it, which bring
-* the debounced level low again, and eight after it.
-.param burstramp={ta+62.5m} bursthigh={tb-4.5m} burstlow={tc-4.5m}
-vclockreset clock_reset 0 pulse(0 {vddl} 0.5m 1u 1u 0.499m 1m 3)
-vclockramp clock_ramp clock_reset pulse(0 {vddl} {burstramp} 1u 1u 0.499m 1m 6)
-vclockhigh clock_high clock_ramp pulse(0 {vddl} {bursthigh} 1u 1u 0.499m 1m 13)
-vclocklow clock_source clock_high pulse(0 {vddl} {burstlow} 1u 1u 0.499m 1m 13)
-xbufclock clock clock_source vddl 0 sg13g2_buf_1
+* 1 kHz clock with 1 us edges behind 1 kohm
+* The counter is logic in d_cosim, so a kit buffer here would only add its edges to every period of
+* the channel's transient. With one it took about 1.1 s of CPU a period at tt, without about 0.17 s.
+vclock clock_source 0 pulse(0 {vddl} 0.5m 1u 1u 0.499m 1m)
+rclock clock_source clock 1k
 
 * macro and the logic input that WAKE drives
 xchan vdd vddl 0 pie en range wake bobra_channel
@@ -74,6 +75,7 @@ abridgeout [low7 low6 low5 low4 low3 low2 low1 low0 high7 high6 high5 high4 high
 .csparam tb={tb}
 .csparam tswitch={tswitch}
 .csparam tend={tend}
+.csparam tcount={tend-1m}
 
 .control
 set num_threads=1
@@ -109,11 +111,12 @@ meas tran low_slow find low at=$&tb
 meas tran high_slow find high at=$&tb
 meas tran low_fast find low at=$&tswitch
 meas tran high_fast find high at=$&tswitch
-meas tran low_end find low at=$&tend
-meas tran high_end find high at=$&tend
+* The last point may fall just short of tend, where a clock edge ends the run.
+meas tran low_end find low at=$&tcount
+meas tran high_end find high at=$&tcount
 
 * rises of WAKE after enable
-* The clock runs only in bursts, so every rise of WAKE must match a count.
+* Every rise of WAKE must match a count.
 let awake = (v(wake) gt halfvddl) * (time gt tenable)
 let points = length(awake)
 let wake_rises = floor(mean(awake[1,points-1] * (1 - awake[0,points-2])) * (points - 1) + 0.5)

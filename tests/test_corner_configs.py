@@ -28,7 +28,10 @@ def test_tolerance_configs_repeat_the_main_one(name):
     assert config.get("cell", []) == MAIN.get("cell", [])
     benches = {bench["name"]: bench for bench in MAIN["bench"]}
     for bench in config["bench"]:
-        assert bench == benches[bench["name"]]
+        # a long run may have a longer time limit than CI's
+        deck = {key: value for key, value in bench.items() if key != "minutes"}
+        original = {key: value for key, value in benches[bench["name"]].items() if key != "minutes"}
+        assert deck == original
 
 
 def test_tolerance_options_change_only_what_they_test():

@@ -135,7 +135,7 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | Wakes on a 2 V/s ramp after them | 1 | 1 | 1 | 1 |
 | Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only, state reruns) | at most 1 | | | 0.41, 0.29, 0.17, 5e-8 |
 | Model threshold against the transistors' (percent, model bench runs) | -15 to 15 | 0.70 | 2.12 | -3.44 |
-| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range (cosim runs) | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | not measured, over 60 minutes |
+| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range (cosim runs) | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 |
 | Counter testbench failures, unknown outputs after reset (logic run) | 0, 0 | 0, 0 | | |
 | Flow: route violations, setup and hold slack in ns at the slow and fast library corners (flow run) | 0, at least 0 | 0, 799999.1, 0.125 | | |
 
@@ -150,8 +150,8 @@ The first CI run lost the ramps run at slow to "Timestep too small" at the trip 
 ramp. With 0.2 pF of pad capacitance at PIE in the ramps bench, the reruns met all three rows at tt,
 slow and fast (doc/failures/timestep-gate-nodes.md). The leakage bench now runs one state a run. The
 model, d_cosim, logic and flow figures come from `signoff sim` runs of their benches on 2026-12-22 by
-`signoff sim signoff/bobra.toml BENCH --corner NAME`, not from a CI run. The d_cosim run at fast did
-not finish within 60 minutes, so its rows are on signoff/pending. doc/datasheet.md gathers these figures with the run that made
+`signoff sim signoff/bobra.toml BENCH --corner NAME`, not from a CI run. The d_cosim runs are those
+of its section below, with the clock running throughout. doc/datasheet.md gathers these figures with the run that made
 each.
 
 ## Running it
@@ -225,27 +225,27 @@ The cosim bench runs the event counter in ngspice as a d_cosim instance on the e
 vlnggen script into build/cosim/bobra_counter_cosim.so, which the deck names under $ROOT, the
 project's root as signoff gives it. The deck stops when the library is missing. vlnggen orders the
 ports of the top module by itself, so rtl/bobra_counter_cosim.sv gathers them into one input and
-one output vector. Clock and reset come from kit cells on VDDL with 1 us edges. The adc_bridges at
-VDDL/2 pass them, WAKE and RANGE to the counter, and dac_bridges return both counts.
+one output vector. The 1 kHz clock comes from a source with 1 us edges behind 1 kohm, and reset
+from a kit inverter on VDDL. The adc_bridges at VDDL/2 pass them, WAKE and RANGE to the counter,
+and dac_bridges return both counts. The clock runs without a break over the whole 1.3 s sequence:
+reset, enable, a 20 V/s ramp on the high range, then a 1e3 V/s impact on the high range and one on
+the low range. The bench also counts the rises of WAKE after enable, and each must have its count.
 
-Each clock period costs the channel about 20 s of CPU at tt and more at slow and fast, because
-every edge forces short time steps on the whole circuit. The 1 kHz clock therefore runs in bursts
-of 35 periods in all, across the release of reset, while WAKE of the test ramp is high, and around
-each impact. To show that no wake fell outside a burst, the bench also counts the rises of WAKE,
-and each must have its count.
+The bench models the patch as its charge source across 25.2 nF. With the ramp source in series
+with the patch, as in the other benches, every clock edge stalled the step for tens of
+microseconds and the run took hours (doc/failures/timestep-gate-nodes.md).
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| cosim_count | count_high after the 20 V/s ramp | exactly 1 | 1 | 1 | not measured |
-| cosim_fast_high | count_high increment of the 1e3 V/s impact on the high range | exactly 1 | 1 | 1 | not measured |
-| cosim_fast_low | count_low increment of the 1e3 V/s impact on the low range | exactly 1 | 1 | 1 | not measured |
-| cosim_wrong_range | changes of the other range's count | 0 | 0 | 0 | not measured |
-| cosim_uncounted | rises of WAKE without a count | 0 | 0 | 0 | not measured |
-| CPU time (min) | | | 17.5 | 55.6 | over 60, stopped |
+| cosim_count | count_high after the 20 V/s ramp | exactly 1 | 1 | 1 | 1 |
+| cosim_fast_high | count_high increment of the 1e3 V/s impact on the high range | exactly 1 | 1 | 1 | 1 |
+| cosim_fast_low | count_low increment of the 1e3 V/s impact on the low range | exactly 1 | 1 | 1 | 1 |
+| cosim_wrong_range | changes of the other range's count | 0 | 0 | 0 | 0 |
+| cosim_uncounted | rises of WAKE without a count | 0 | 0 | 0 | 0 |
+| CPU time (s) | | | 216 | 203 | 217 |
 
-These figures come from `signoff sim signoff/bobra.toml cosim --corner CORNER` on 2026-12-22, not
-from a CI run. At fast, signoff stopped ngspice at the bench's limit of 60 minutes, so no row is
-measured there. An earlier fast run had also passed 28 minutes of CPU without finishing.
+These figures come from `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0` on
+2026-12-22, not from a CI run.
 
 ## Event counter
 

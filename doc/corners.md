@@ -34,8 +34,8 @@ rail and impact benches for the stage. The slow and cold crossing is the locked 
 | Enable to armed (ms) | 0.81 | 0.51 | 0.52 | 0.50 | 0.50 | 0.61 | 0.51 |
 | Reference current at enable (percent) | 0.00 | 0.21 | 0.31 | 0.00 | 0.00 | 0.00 | 0.10 |
 | Supply falls and rises that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Impacts that wake, of six | 6 | 6 | 6 | 6 | not finished | 6 | 6 |
-| Shortest WAKE pulse of an impact (ms) | 20.9 | 22.6 | 49.4 | 12.1 | not finished | 21.1 | 27.8 |
+| Impacts that wake, of six | 6 | 6 | 6 | 6 | 6 (rerun) | 6 | 6 |
+| Shortest WAKE pulse of an impact (ms) | 20.9 | 22.6 | 49.4 | 12.1 | 19.8 (rerun) | 21.1 | 27.8 |
 
 At tt the low-range threshold holds within 1.8 percent over 0 to 70 C (0.982, 0.975 from CI's tt
 run and 0.964 V/s), so the flatness does not rest on the pairing of cold with slow and hot with
@@ -46,9 +46,12 @@ the threshold figures here, not by running the margin bench at the crossings.
 
 Misses at the crossings:
 
-- The impact bench at fast_cold (ff, 3.6 V, 0 C, bcs passives) did not finish: ngspice had not
-  finished the transient after signoff's 30 minutes, so neither impact row was measured there. The
-  same bench took about 5 minutes at the fast corner in CI. This case is open on signoff/pending.
+- The impact bench at fast_cold (ff, 3.6 V, 0 C, bcs passives) did not finish in the crossing run:
+  ngspice had not finished the transient after signoff's 30 minutes. A run of
+  `make build/crossings_impact_fast_cold.log` on 2026-12-22 finished in about 4 minutes and met both
+  rows, with 6 of 6 impacts waking and a shortest WAKE pulse of 19.8 ms. The bench had not changed
+  in between, so the earlier stop is taken for one more case of the stalls in
+  doc/failures/timestep-gate-nodes.md.
 
 - The stretch row threshold_spread (0.7 to 1.4 V/s) misses at fast_slow_passives (0.694 V/s) and
   at slow_fast_passives (1.558 V/s). It gates nothing. The spread comes from rhigh and cmim, which

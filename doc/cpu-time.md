@@ -38,8 +38,24 @@ variant that started each trial from the armed operating point instead took 7 to
 trial, but 34 to 48 s for a high-range trial, and the whole bisection took 286 s against 294 s, so it
 was not kept. Both gave the same thresholds.
 
+## Co-simulation bench
+
+The d_cosim bench runs its 1 kHz clock without a break over 1.3 s, about 1,300 periods. Runs of
+`signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0` on 2026-12-22 took 216, 203 and
+217 s of CPU at tt, slow and fast. Two changes made that possible. The patch is modelled as its
+charge source across 25.2 nF, so no source branch carries its current, and the clock reaches the
+bridge through 1 kohm, not through a kit buffer. Runs of 0.1 s of the bench at tt took 113 s of CPU
+with the buffer and 17 s without it, since the buffer's edges took about 200 time points a period
+(doc/failures/timestep-gate-nodes.md).
+
+The other benches keep the series form of the patch. With the charge source they ran two to four
+times faster in single runs at slow and fast (the threshold bench in 43 to 46 s, the margin bench in
+27 s, the impact bench in 21 s, each with ngspice's default trtol), but their trips stalled more
+often, so the change was not kept there.
+
 ## Whole CI run
 
-The clean-clone CI run of 2026-12-22 on 8 cores took about an hour, most of it in
-`signoff run signoff/bobra.toml`, well over the 30-minute aim. The 33 runs of the threshold bench
-take most of it.
+The CI run of the last landing, on 2026-12-22, took 5,724 s, most of it in `signoff run
+signoff/bobra.toml`.
+The d_cosim run at fast ran to the bench's limit of 60 minutes in it, which set the length of the
+whole run. The 33 runs of the threshold bench and the leakage states come next.

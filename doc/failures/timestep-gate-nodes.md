@@ -68,3 +68,50 @@ the patch reaches the macro through. With it the ramps bench met its three rows 
 (`signoff sim signoff/bobra.toml ramps --corner NAME`, 2026-12-22). The other benches do not carry it,
 because each of them ran through in that CI run and the same change would move every one of their
 runs again.
+
+## The patch source
+
+The d_cosim bench showed the same stall at every clock edge, and each 1 kHz period cost about 20 s
+of CPU at tt. Runs of its deck at tt on 2026-12-22 narrowed it down, each from 0 to 50 us after one
+clock edge at 0.1 s, with the clock source tied to nothing but 1 ohm.
+
+| Deck | Newton iterations | CPU time |
+|---|---|---|
+| as in the bench | 16,829 | 21.0 s |
+| abstol at 1e-12 | 2,516 | 3.5 s |
+| patch capacitance to ground, no source in series | 2,646 | 3.6 s |
+| no channel | 760 | 0.3 s |
+
+The ramp source stood in series with the patch's 25.2 nF, and Newton holds the branch current of
+every voltage source to abstol, 1 fA. At small steps that current is 25.2 nF over the step times
+the change of the lead node between iterations, so the lead node had to settle to a few
+femtovolts. After every breakpoint the step fell to about 0.1 us and could not grow again for tens
+of microseconds.
+
+The d_cosim bench now models the patch by its charge source across the 25.2 nF, the usual
+equivalent of a piezo patch. The source current is 25.2 nF times the slope of the open-circuit
+voltage, read through a copy of the capacitance that the ramp source drives alone, so no source
+branch carries the patch's current. With it, and with the clock behind 1 kohm instead of a kit
+buffer, the bench runs its 1 kHz clock without a break over the whole 1.3 s sequence.
+
+The same form was tried in the threshold, ramps, impact, margin, channel and power-on benches. Each
+ran two to four times faster and met its rows at slow and fast, but the trips then stalled in other
+places, on the lead node, EN_HV or the WAKE down-shifter's input. Runs of the ramps bench at slow
+with 30 samples (corners/mismatch.toml, 2026-12-22) counted the runs that stopped with "Timestep too
+small".
+
+| Patch form | trtol | vntol | Solver | Samples stopped, of 30 | Run without mismatch |
+|---|---|---|---|---|---|
+| series | 1 | 10 uV | Sparse | 2 (doc/corners.md) | ran through |
+| charge source | 1 | 10 uV | Sparse | 4 | stopped |
+| charge source | 1 | 100 uV | Sparse | 2 | ran through |
+| charge source | 7 | 10 uV | Sparse | 10 | stopped |
+| charge source | 7 | 100 uV | Sparse | 12 | ran through |
+| charge source | 1 | 100 uV | KLU | 3 | stopped |
+| charge source | 7 | 100 uV | KLU | 14 | ran through |
+
+The plain threshold run at fast also stopped with the charge source, trtol=1 and vntol of 100 uV.
+Since none of these settings stopped fewer runs than the series form, and every run of the last CI
+passed with it, the other benches keep the series form and the options of the last CI run. The
+stall at a trip itself is not understood. It comes at femtosecond steps, where every node carries
+at least 1 S of its 10 fF floor, so no plain linear cause accounts for it.
