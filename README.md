@@ -105,8 +105,8 @@ were made.
 
 ## Results
 
-The figures come from the clean-clone CI run of `signoff run signoff/bobra.toml` on 2026-12-22,
-except where a row names a later run of `signoff sim` on the same day. The
+The figures come from the last clean-clone run of .ci/run, on 2026-12-22, in which every
+configuration under signoff/ ended with SIGNOFF PASS. The
 detector, the diode array and the threshold stage are simulated from their extracted layouts, and
 the reference and the level shifter from their schematics with estimated wire loads, so signoff
 labels every row "on the schematic". The range ratio gives the least and greatest of 10 mismatch
@@ -120,7 +120,7 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | Range ratio, 10 samples | 8 to 12 | 9.16 to 10.48 | 9.02 to 10.53 | 9.33 to 10.38 |
 | Low-range threshold of the 10 samples (V/s) | | 0.896 to 1.068 | 0.675 to 0.818 | 1.263 to 1.494 |
 | Threshold spread, stretch (V/s) | 0.7 to 1.4 | 0.985 | 0.752 | 1.388 |
-| Wakes on enable, on three 0.5 V/s ramps, on three 2 V/s ramps, with the pad capacitance (ramps reruns) | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 |
+| Wakes on enable, on three 0.5 V/s ramps, on three 2 V/s ramps | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 |
 | Wakes on three ramps each at 0.6, 1.67, 6 and 16.7 V/s | 0, 3, 0, 3 | 0, 3, 0, 3 | 0, 3, 0, 3 | 0, 3, 0, 3 |
 | Right decisions of four impacts over both ranges | 4 | 4 | 4 | 4 |
 | Enable to armed (ms) | at most 2 | 0.56 | 0.81 | 0.51 |
@@ -133,26 +133,26 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 | VDD falls and rises of 0.2 V that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 |
 | Wakes at power-on with EN high and after a dip to 1.5 V | 0 | 0 | 0 | 0 |
 | Wakes on a 2 V/s ramp after them | 1 | 1 | 1 | 1 |
-| Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only, state reruns) | at most 1 | | | 0.41, 0.29, 0.17, 5e-8 |
-| Model threshold against the transistors' (percent, model bench runs) | -15 to 15 | 0.70 | 2.12 | -3.44 |
-| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range (cosim runs) | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 |
-| Counter testbench failures, unknown outputs after reset (logic run) | 0, 0 | 0, 0 | | |
-| Flow: route violations, setup and hold slack in ns at the slow and fast library corners (flow run) | 0, at least 0 | 0, 799999.1, 0.125 | | |
+| Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only) | at most 1 | | | 0.41, 0.29, 0.17, 5e-8 |
+| Model threshold against the transistors' (percent) | -15 to 15 | 0.70 | 2.12 | -3.44 |
+| Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 |
+| Counter testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Flow: route violations, setup and hold slack in ns at the slow and fast library corners | 0, at least 0 | 0, 799999.1, 0.125 | | |
 
 The low-range threshold holds within 1.8 percent from 0 to 70 C at tt (crossing runs). The slow and
 fast corners keep 50 and 44 percent of slope margin to the 0.5 and 2 V/s test ramps, and 25 and 20
 percent to the 0.6 and 1.67 V/s ramps of the margin rows. In the 10 samples of each corner the low-range threshold stays inside the
 margin rows' 0.6 to 1.67 V/s. Both stretch rows are met at the locked corners. The crossings of the
 transistor corners against the passive corners, which CI does not run, miss the 0.7 to 1.4 V/s
-stretch row (doc/corners.md).
+stretch row (doc/corners.md). Over 99 mismatch samples at tt the range ratio stays between 8.94
+and 11.06, and every sample of the ramps and margin benches at slow and fast that ran met its rows.
+5 of those 220 sample runs stopped with "Timestep too small" and gave no figure (`make mismatch`,
+doc/corners.md).
 
-The first CI run lost the ramps run at slow to "Timestep too small" at the trip of its third 2 V/s
-ramp. With 0.2 pF of pad capacitance at PIE in the ramps bench, the reruns met all three rows at tt,
-slow and fast (doc/failures/timestep-gate-nodes.md). The leakage bench now runs one state a run. The
-model, d_cosim, logic and flow figures come from `signoff sim` runs of their benches on 2026-12-22 by
-`signoff sim signoff/bobra.toml BENCH --corner NAME`, not from a CI run. The d_cosim runs are those
-of its section below, with the clock running throughout. doc/datasheet.md gathers these figures with the run that made
-each.
+Earlier CI runs lost single runs to "Timestep too small" at a trip, and the ramps bench carries
+0.2 pF of pad capacitance at PIE since one of them (doc/failures/timestep-gate-nodes.md). The
+d_cosim figures are those of its section below. doc/datasheet.md gathers these figures with the
+run that made each.
 
 ## Running it
 

@@ -66,39 +66,58 @@ The range ratio at ff transistors with wcs passives, 8.27 on the first cut, is n
 ## Mismatch
 
 `make mismatch` runs the range ratio with 100 samples at tt, and the ramps and margin benches with
-30 samples each at slow and at fast. It has not been completed on the drawn core. The 100-sample run
-(`signoff sim signoff/bobra.toml threshold --corner tt --samples 100`, started on 2026-12-22 before
-the WAKE down-shifter got longer devices, which the threshold bench does not reach because its
-trials end at the stage output A) was stopped after 67 samples had finished, to leave the
-machine to the CI run. The figures below are taken from the logs of those 67 samples, read one
-by one, not from signoff's table, which is written only at the end of the run. The 30-sample runs
-of the ramps and margin benches were not started for lack of time.
+30 samples each at slow and at fast. Its runs on 2026-12-22 were
+`signoff sim signoff/bobra.toml threshold --corner tt --samples 100` and
+`signoff sim corners/mismatch.toml BENCH --corner CORNER --samples 30` for the ramps and margin
+benches at slow and fast, on the drawn core. The figures below were read from the log of each
+sample, since signoff leaves a row without a table when one of its samples gives no value.
 
-| Figure, 67 samples at tt | Mean | Sigma | Least | Greatest | Limit | Samples outside |
+| Figure, 99 samples at tt | Mean | Sigma | Least | Greatest | Limit | Samples outside |
 |---|---|---|---|---|---|---|
-| Range ratio | 9.863 | 0.430 | 8.94 | 11.06 | 8 to 12 | none |
-| Low-range threshold (V/s) | 0.980 | 0.049 | 0.874 | 1.075 | 0.7 to 1.3 | none |
+| Range ratio | 9.877 | 0.435 | 8.94 | 11.06 | 8 to 12 | none |
+| Low-range threshold (V/s) | 0.978 | 0.051 | 0.850 | 1.086 | 0.7 to 1.3 | none |
+| High-range threshold (V/s) | 9.64 | 0.32 | 8.81 | 10.60 | | |
 
-The sigma of the range ratio is 4.4 percent of its mean, so 8.0 lies
-4.3 sigma below the mean. The 10 samples of each corner in the CI run give
-the range ratio from 9.16 to 10.48 at tt, 9.02 to 10.53 at slow and 9.33 to 10.38 at fast, and the
-low-range threshold from 0.675 V/s at slow to 1.494 V/s at fast, inside the 0.6 and 1.67 V/s ramps
-of the margin rows.
+Sample 23 gave no value, because ngspice stopped with "Timestep too small" on the lead node at
+0.459 s, in a trial of the low range. The sigma of the range ratio is 4.4 percent of its mean, so
+8.0 lies 4.3 sigma below the mean. The 10 samples of each corner in the CI run give the range ratio
+from 9.16 to 10.48 at tt, 9.02 to 10.53 at slow and 9.33 to 10.38 at fast, and the low-range
+threshold from 0.675 V/s at slow to 1.494 V/s at fast, inside the 0.6 and 1.67 V/s ramps of the
+margin rows.
+
+| Bench, 30 samples | Samples that met every row | Samples that gave no value | Samples that missed a row |
+|---|---|---|---|
+| ramps at slow | 28 | 2, "Timestep too small" on the lead node (sample 12 at 13.10 s) | none |
+| ramps at fast | 30 | none | none |
+| margin at slow | 28 | 2, "Timestep too small" on the lead node (sample 8 at 11.65 s, sample 14 at 11.62 s, both in a 0.6 V/s ramp) | none |
+| margin at fast | 30 | none | none |
+
+The ramps rows are ramps_slow, ramps_fast and enable_quiet (0, 3 and 0 wakes in every sample that
+ran). The margin rows are the four margin rows (0, 3, 0 and 3 wakes in every sample that ran). The
+ramps runs are those of Ramps with 30 mismatch samples below. In every run without mismatch the
+benches met their rows at both corners. The stops are the stalls of
+doc/failures/timestep-gate-nodes.md, and the samples that stopped have no figure.
 
 ## Tolerance check
 
 `make tolerance` runs the threshold and ramps benches at tt three times: plainly, with gmin and
 abstol at 1e-17 (corners/tolerance_gmin.toml) and without the 10 fF node floor
-(corners/tolerance_cshunt.toml). It has not been completed on the drawn core.
+(corners/tolerance_cshunt.toml). Runs of 2026-12-22 on the drawn core, with reltol=1e-4:
 
-| Run | Netlists | Result |
-|---|---|---|
-| ramps at tt, without the node floor, against a plain run | 2026-12-21, detector drawn, default reltol | every figure within 0.03 percent |
-| ramps at tt, gmin and abstol at 1e-17 | 2026-12-21, detector drawn, default reltol | ngspice had not finished after signoff's 30 minutes, so no figure |
-| all six runs | 2026-12-22, drawn core, reltol=1e-4 | started at the lowest priority beside the CI run, and every run hit the 30-minute limit for lack of CPU, so no figure |
+| Run | Plain | Changed | Change |
+|---|---|---|---|
+| threshold without the node floor, low range (V/s) | 0.984953 | 0.981512 | -0.35 percent |
+| threshold without the node floor, high range (V/s) | 9.69591 | 9.66203 | -0.35 percent |
+| threshold without the node floor, range ratio | 9.84403 | 9.84403 | none |
+| ramps without the node floor, wakes at enable, at 0.5 V/s and at 2 V/s | 0, 0, 3 | 0, 0, 3 | none |
+| threshold and ramps with gmin and abstol at 1e-17 | | no figure | not finished |
 
-So the check stands open on signoff/pending. The run with gmin at 1e-17 needs a longer limit than
-signoff's default, and the threshold bench has not been run without the node floor at all.
+Both thresholds move by one step of the bisection, which ends when its bracket is narrower than
+0.5 percent, so the floor moves them by no more than the bench resolves. With gmin and abstol at
+1e-17 neither run finished. After 53 minutes of CPU the threshold run had not finished its first
+trial, and both runs were stopped. The earlier run of the ramps bench with these settings, on
+2026-12-21, had not finished after 30 minutes either. So the check with gmin and abstol at 1e-17
+stands open on signoff/pending.
 
 ## Ramps with 30 mismatch samples
 
@@ -106,4 +125,4 @@ signoff's default, and the threshold bench has not been run without the node flo
 2026-12-22, with the pad capacitance in the ramps bench. At fast every one of the 30 samples met
 ramps_slow, ramps_fast and enable_quiet (0, 3 and 0 wakes). At slow 28 samples met all three rows
 and 2 gave no value, because ngspice stopped with "Timestep too small" on the lead node (sample 12
-at 13.10 s, during a 2 V/s ramp). The margin benches with 30 samples were not run.
+at 13.10 s, during a 2 V/s ramp). The margin runs with 30 samples are in Mismatch above.

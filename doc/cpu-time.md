@@ -29,8 +29,9 @@ The leakage bench holds VF by a source and lets each state settle for 0.1 s. Wit
 takes 2 to 15 minutes of CPU time at the fast corner, so each state is a run of its own and the four
 run side by side (doc/failures/leakage-bench-time.md). Runs of `signoff sim signoff/bobra.toml leakage
 --corner fast --at state=N` on 2026-12-22, on a machine shared with other simulations, took 17, 11,
-18 and 7 minutes of wall time for states 0 to 3. The leakage bench is listed first in
-signoff/bobra.toml, so that these long runs start first.
+18 and 7 minutes of wall time for states 0 to 3. signoff starts the runs in the order
+of the rows, the locked rows first, so leakage_vf is the first of the project's own rows in
+signoff/bobra.toml.
 
 A trial of the threshold bench at slow spends about two thirds of its CPU time in the 0.4 s from
 enable to the ramp (13.9 s of 20.8 s for a 0.75 V/s trial run directly in ngspice on 2026-12-22). A
@@ -55,7 +56,21 @@ often, so the change was not kept there.
 
 ## Whole CI run
 
-The CI run of the last landing, on 2026-12-22, took 5,724 s, most of it in `signoff run
-signoff/bobra.toml`.
-The d_cosim run at fast ran to the bench's limit of 60 minutes in it, which set the length of the
-whole run. The 33 runs of the threshold bench and the leakage states come next.
+The CI run of the last landing, on 2026-12-22, took 5,724 s. The d_cosim run at fast ran to the
+bench's limit of 60 minutes in it, which set the length of the whole run.
+
+A clean-clone run of .ci/run on 2026-12-22, with the d_cosim bench as it is now, took 2,097 s on
+8 cores, for the first few minutes beside the end of the mismatch runs. Its parts:
+
+| Part | Time |
+|---|---|
+| `signoff run signoff/bobra.toml`, rows | 1,651 s |
+| `signoff run signoff/bobra.toml`, the three planted faults | 384 s |
+| the rest: packages, builds, unit tests and the three configurations of the drawn blocks | 62 s |
+
+The leakage states started only about 20 minutes into the rows, since signoff starts the runs in
+the order of the rows, the locked rows first, and leakage_vf then came after every other row
+that starts a run. The longest of them, state 2, took about 12 minutes more. The model fault reruns
+the model bench at the three corners, and the run at fast takes most of the 384 s. leakage_vf is
+now the first of the project's own rows, so the leakage states start once the locked rows' runs
+have started.

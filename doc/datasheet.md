@@ -302,20 +302,18 @@ that `make layout` writes.
 
 ## Limits not met
 
-The first seven rows stand on signoff's pending list as open or not finished. The last is a
-stretch row, which gates nothing, missed at two crossings outside CI.
+The first three rows stand on signoff's pending list as open. The last is a stretch row, which
+gates nothing, missed at two crossings outside CI.
 
 | Item | Limit | Best figure | State |
 |---|---|---|---|
-| Model threshold against the transistors' | within 15 percent at every corner | +0.70, +2.12 and -3.44 percent at tt, slow and fast | met in run F, not yet in a CI run |
-| Range ratio with 100 mismatch samples at tt | 8 to 12 | 8.94 to 11.06 over 67 samples | stopped after 67 samples |
-| Ramps and margin benches with 30 mismatch samples at slow and fast | as their rows | not run | not started |
-| Tolerance check, gmin and abstol at 1e-17 and no node floor | figures unchanged | under 0.03 percent on earlier netlists | not finished on the drawn core |
-| Time of the CI run | an aim of 30 minutes | about an hour | open |
+| Mismatch runs of `make mismatch` | every sample meets its rows | every sample that ran met them, range ratio 8.94 to 11.06 over 99 samples at tt | 5 of 220 sample runs stopped with "Timestep too small" and gave no figure |
+| Tolerance check, gmin and abstol at 1e-17 and no node floor | figures move by under 1 percent | -0.35 percent without the node floor | the runs at 1e-17 did not finish |
+| Time of the CI run | an aim of 30 minutes | 2,097 s in a clean-clone run of .ci/run on 2026-12-22 | open |
 | Low-range threshold at the crossings, stretch | 0.7 to 1.4 V/s | 0.694 and 1.558 V/s | missed at ff with wcs passives and at ss with bcs passives |
 
-The range ratio and threshold figures of the 67 samples are in Corners, crossings and mismatch,
-section Mismatch. The crossings and their misses are in the same document, section Crossings.
+The mismatch and tolerance figures are in Corners, crossings and mismatch, sections Mismatch and
+Tolerance check. The crossings and their misses are in the same document, section Crossings.
 
 ## Making the figures
 

@@ -24,5 +24,6 @@ The state is now a parameter of the deck, and the row runs it with at = {state =
 the four states run side by side. The armed states hold VF at VDD - 0.1, 0.2 and 0.3 V, which spans
 the rest voltage of VDD - 0.14 V at the fast corner, so the second pass that found the rest voltage
 is gone. The power-down state takes the unit sink current from a 10 ms armed run before it, since
-the reference is off in power-down. The leakage bench is also listed first in signoff/bobra.toml,
-so that its long runs start first.
+the reference is off in power-down. The leakage bench was also listed first among the benches of
+signoff/bobra.toml, which did not make its runs start first: signoff starts the runs in the order
+of the rows, the locked rows first. Its row leakage_vf is now the first of the project's own rows.
