@@ -172,6 +172,8 @@ configuration in signoff/:
 
     make test
 
+On 8 cores `make test` took 1,709 s in the last clean-clone run of .ci/run (doc/cpu-time.md).
+
 | Target | What it does |
 |---|---|
 | `make bench BENCH=threshold CORNER=slow` | one bench at one corner, while you design |
@@ -233,7 +235,8 @@ the low range. The bench also counts the rises of WAKE after enable, and each mu
 
 The bench models the patch as its charge source across 25.2 nF. With the ramp source in series
 with the patch, as in the other benches, every clock edge stalled the step for tens of
-microseconds and the run took hours (doc/failures/timestep-gate-nodes.md).
+microseconds, about 20 s of CPU a period at tt, so a run with the clock throughout would have
+taken hours (doc/failures/timestep-gate-nodes.md).
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -245,7 +248,7 @@ microseconds and the run took hours (doc/failures/timestep-gate-nodes.md).
 | CPU time (s) | | | 216 | 203 | 217 |
 
 These figures come from `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0` on
-2026-12-22, not from a CI run.
+2026-12-22. The clean-clone run of .ci/run on the same day gave the same counts.
 
 ## Event counter
 

@@ -74,3 +74,9 @@ that starts a run. The longest of them, state 2, took about 12 minutes more. The
 the model bench at the three corners, and the run at fast takes most of the 384 s. leakage_vf is
 now the first of the project's own rows, so the leakage states start once the locked rows' runs
 have started.
+
+The next clean-clone run of .ci/run on 2026-12-22, with leakage_vf first among the project's rows
+and nothing else running on the machine, took 1,709 s: 1,283 s for the rows, 366 s for the faults
+and 60 s for the rest. The leakage states started about 12 minutes into the rows. Every
+configuration ended with SIGNOFF PASS. That is inside the 30-minute aim by 91 s, so a slower
+machine may take longer.
