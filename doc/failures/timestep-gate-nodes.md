@@ -72,8 +72,8 @@ runs again.
 ## The patch source
 
 The d_cosim bench showed the same stall at every clock edge, and each 1 kHz period cost about 20 s
-of CPU at tt. Runs of its deck at tt on 2026-12-22 narrowed it down, each from time 0 to 50 us past one
-clock edge at 0.1 s, with the clock source tied to nothing but 1 ohm.
+of CPU at tt. Runs of its deck at tt on 2026-12-22 narrowed it down, each from time 0 to 50 us
+past one clock edge at 0.1 s, with the clock source tied to nothing but 1 ohm.
 
 | Deck | Newton iterations | CPU time |
 |---|---|---|
