@@ -47,11 +47,13 @@ The d_cosim bench runs its 1 kHz clock without a break over 1.3 s, about 1,300 p
 charge source across 25.2 nF, so no source branch carries its current, and the clock reaches the
 bridge through 1 kohm, not through a kit buffer. Runs of 0.1 s of the bench at tt took 113 s of CPU
 with the buffer and 17 s without it, since the buffer's edges took about 200 time points a period
-(doc/failures/timestep-gate-nodes.md).
+(doc/failures/timestep-gate-nodes.md). Those two runs used ngspice's default trtol and vntol of
+100 uV, the settings then on trial, not the options of signoff/bobra.toml. The comment on the clock
+in benches/cosim.sp quotes them per period.
 
 The other benches keep the series form of the patch. With the charge source they ran two to four
 times faster in single runs at slow and fast (the threshold bench in 43 to 46 s, the margin bench in
-27 s, the impact bench in 21 s, each with ngspice's default trtol), but their trips stalled more
+27 s, the impact bench in 21 s, each with ngspice's default trtol and vntol of 100 uV), but their trips stalled more
 often, so the change was not kept there.
 
 ## Whole CI run

@@ -91,7 +91,7 @@ because two blocks of the macro are not drawn.
 | F | `signoff sim signoff/bobra.toml model --corner CORNER --out build/model_model_CORNER` | 2026-12-22 | model against the extracted core |
 | G | `make -j5 crossings`, recorded in Corners, crossings and mismatch, section Crossings | 2026-12-22 | extracted core |
 | H | `make noise`, recorded in Noise of VF against VR | 2026-12-22 | schematic |
-| I | `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0 --out build/cosim_CORNER`, clock running throughout | 2026-12-22 | extracted core, counter in Verilator through d_cosim |
+| I | `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0`, clock running throughout | 2026-12-22 | extracted core, counter in Verilator through d_cosim |
 | J | `signoff sim signoff/bobra.toml leakage --corner fast --at state=N`, one run for each of the four states | 2026-12-22 | extracted core |
 
 Runs D and E are the two signoff runs of `make datasheet-data`. Only run A is a sign-off. The
