@@ -85,15 +85,15 @@ MISMATCH_RUNS ?= threshold_tt ramps_slow ramps_fast margin_slow margin_fast
 RATIO_SAMPLES ?= 100
 RAMP_SAMPLES ?= 30
 TOLERANCE_BENCHES ?= threshold ramps
-TOLERANCE_LOGS = $(foreach bench,$(TOLERANCE_BENCHES),$(foreach variant,plain gmin cshunt,build/tolerance_$(bench)_$(variant).log))
+TOLERANCE_LOGS = $(foreach bench,$(TOLERANCE_BENCHES),$(foreach variant,plain cshunt charge gmin,build/tolerance_$(bench)_$(variant).log))
 
 # a run name is the bench and then the corner or the variant
 run_bench = $(firstword $(subst _, ,$(1)))
 run_rest = $(patsubst $(call run_bench,$(1))_%,%,$(1))
 
-# one signoff sim run: configuration, bench, corner, samples, cores, run name
-simulate = @mkdir -p build; echo "signoff sim $(1) $(2) --corner $(3) --samples $(4)"; \
-  $(SIGNOFF) sim $(1) $(2) --corner $(3) --samples $(4) -j $(5) --out build/$(6) > build/$(6).log 2>&1; \
+# one signoff sim run: configuration, bench, corner, samples, cores, run name, more flags
+simulate = @mkdir -p build; echo "signoff sim $(1) $(2) --corner $(3) --samples $(4) $(7)"; \
+  $(SIGNOFF) sim $(1) $(2) --corner $(3) --samples $(4) -j $(5) $(7) --out build/$(6) > build/$(6).log 2>&1; \
   echo "signoff sim exit $$?" >> build/$(6).log; grep -E '^row ' build/$(6).log || true
 
 # each block's shortest bench at the crossings of the specification's ranges
@@ -115,20 +115,31 @@ build/mismatch_threshold_tt.log: layout FORCE
 build/mismatch_%.log: layout FORCE
 	$(call simulate,corners/mismatch.toml,$(call run_bench,$*),$(call run_rest,$*),$(RAMP_SAMPLES),$(SIM_CORES),mismatch_$*)
 
-# threshold and ramps at tt with gmin and abstol at 1e-17, and without cshunt, against a plain run
+# threshold and ramps at tt without cshunt and with the patch in charge form, against a plain run,
+# and with gmin and abstol at 1e-17 against the charge form
+# With abstol at 1e-17 the series form of the patch held the step near 0.1 us, so the gmin runs
+# take the charge form, the same circuit in Norton form.
 tolerance: $(TOLERANCE_LOGS)
 	@status=0; \
 	for bench in $(TOLERANCE_BENCHES); do \
 	  $(PYTHON) scripts/tolerance_compare.py build/tolerance_$${bench}_plain.log \
-	    build/tolerance_$${bench}_gmin.log build/tolerance_$${bench}_cshunt.log || status=1; \
+	    build/tolerance_$${bench}_cshunt.log build/tolerance_$${bench}_charge.log || status=1; \
+	  $(PYTHON) scripts/tolerance_compare.py build/tolerance_$${bench}_charge.log \
+	    build/tolerance_$${bench}_gmin.log || status=1; \
 	done; \
 	exit $$status
 
 build/tolerance_%_plain.log: layout FORCE
 	$(call simulate,signoff/bobra.toml,$*,tt,0,1,tolerance_$*_plain)
 
-build/tolerance_%.log: layout FORCE
-	$(call simulate,corners/tolerance_$(call run_rest,$*).toml,$(call run_bench,$*),tt,0,1,tolerance_$*)
+build/tolerance_%_charge.log: layout FORCE
+	$(call simulate,signoff/bobra.toml,$*,tt,0,1,tolerance_$*_charge,--at chargeform=1)
+
+build/tolerance_%_gmin.log: layout FORCE
+	$(call simulate,corners/tolerance_gmin.toml,$*,tt,0,1,tolerance_$*_gmin,--at chargeform=1)
+
+build/tolerance_%_cshunt.log: layout FORCE
+	$(call simulate,corners/tolerance_cshunt.toml,$*,tt,0,1,tolerance_$*_cshunt)
 
 FORCE:
 

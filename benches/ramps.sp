@@ -17,7 +17,19 @@ vramp ramp 0 pwl(0 0
 + {te} 0 {te+0.75} 1.5 {te+0.76} 0
 + {tf} 0 {tf+0.75} 1.5 {tf+0.76} 0)
 * piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+* With chargeform at 1 the patch is its charge source across 25.2 nF, as in the cosim bench, the
+* same circuit in Norton form. The gmin check uses it, because with abstol at 1e-17 Newton held the
+* series source's branch current to 1e-17 A and the step stayed near 0.1 us. CI keeps the series
+* form, whose trips stalled less often over mismatch samples.
+.param chargeform=0
+.if (chargeform == 1)
+csense ramp sense 25.2n
+vsense sense 0 0
+fpiezo 0 lead vsense 1
+cpiezo lead 0 25.2n
+.else
 cpiezo ramp lead 25.2n
+.endif
 rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
@@ -44,9 +56,13 @@ xload wakeb wake vddl 0 sg13g2_inv_1
 .csparam te={te}
 .csparam tf={tf}
 .csparam tend={tend}
+.csparam patchform={chargeform}
 
 .control
 set num_threads=1
+if patchform eq 1
+  echo "patch as its charge source"
+end
 tran 10m $&tend
 meas tran enablepeak max v(wake) from=2m to=$&ta
 meas tran peaka max v(wake) from=$&ta to=$&tb

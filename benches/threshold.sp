@@ -12,7 +12,19 @@ vddl vddl 0 {vddl}
 .param slope=1 start=0.4
 vramp ramp 0 pwl(0 0 {start} 0 {start+1.5/slope} 1.5 {start+1.5/slope+10m} 0)
 * piezo patch: 25.2 nF behind 100 ohm of electrodes and leads, 100 Gohm leakage, the kit's pad clamps
+* With chargeform at 1 the patch is its charge source across 25.2 nF, as in the cosim bench, the
+* same circuit in Norton form. The gmin check uses it, because with abstol at 1e-17 Newton held the
+* series source's branch current to 1e-17 A and the step stayed near 0.1 us. CI keeps the series
+* form, whose trips stalled less often over mismatch samples.
+.param chargeform=0
+.if (chargeform == 1)
+csense ramp sense 25.2n
+vsense sense 0 0
+fpiezo 0 lead vsense 1
+cpiezo lead 0 25.2n
+.else
 cpiezo ramp lead 25.2n
+.endif
 rlead lead pie 100
 rpiezo pie 0 100G
 xesdhigh vdd pie 0 diodevdd_2kv
@@ -31,9 +43,13 @@ xload wakeb wake vddl 0 sg13g2_inv_1
 
 .csparam halfvddl={vddl/2}
 .csparam tripdvdd={vdd-0.2}
+.csparam patchform={chargeform}
 
 .control
 set num_threads=1
+if patchform eq 1
+  echo "patch as its charge source"
+end
 
 * brackets: the low range, then the high range around ten times the low result
 * A threshold outside its bracket reads as the bracket's edge, which lies outside every row.
@@ -66,6 +82,15 @@ while rsel lt 2
     if early gt halfvddl
       echo "wake before the ramp at slope $&slope"
       quit 1
+    end
+    * A trial that ngspice gave up on ends before both its stop and the trip, and must not read
+    * as no wake.
+    let ended = time[length(time) - 1]
+    if woke eq 0
+      if ended lt stop - 1m
+        echo "trial ended at $&ended s, before the trip and before $&stop s, at slope $&slope"
+        quit 1
+      end
     end
     echo "range $&rsel trial $&trial slope $&slope V/s wake $&woke"
     if woke

@@ -19,12 +19,24 @@ def difference(plain, changed):
     return 100 * (second - first) / abs(first)
 
 
+def by_corner(figures):
+    """Figures keyed by bench and corner, without the parameters of --at, such as chargeform=1.0."""
+    keyed = {}
+    for (bench, where), values in figures.items():
+        key = (bench, simlog.split_where(where)[0])
+        if key in keyed:
+            raise simlog.LogError(f"{bench} at {key[1]} is in the log twice")
+        keyed[key] = values
+    return keyed
+
+
 def compare(plain, changed):
     """Lines of (figure, plain text, changed text, percent), and the figures that one run lacks."""
     lines = []
     missing = []
-    for key, figures in plain["figures"].items():
-        other = changed["figures"].get(key)
+    others = by_corner(changed["figures"])
+    for key, figures in by_corner(plain["figures"]).items():
+        other = others.get(key)
         if other is None:
             missing.append(f"{key[0]} at {key[1]}, every figure")
             continue
@@ -62,7 +74,11 @@ def main(argv=None):
             continue
         for failure in changed["failures"]:
             problems.append(f"{path}: {failure['bench']} at {failure['where']} gave no figures")
-        lines, missing = compare(plain, changed)
+        try:
+            lines, missing = compare(plain, changed)
+        except simlog.LogError as error:
+            problems.append(f"{path}: {error}")
+            continue
         problems += [f"{path}: {item} missing" for item in missing]
 
         # one table a changed run

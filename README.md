@@ -181,7 +181,7 @@ On 8 cores `make test` took 1,709 s in the last clean-clone run of .ci/run (doc/
 | `make layout-plots` | the plots under doc/layout/ from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from corners/crossings.toml |
 | `make mismatch` | the range ratio with 100 samples at tt, and the ramps and margin benches with 30 samples at slow and fast |
-| `make tolerance` | the threshold and ramps benches at tt with gmin and abstol at 1e-17, and without the 10 fF node floor |
+| `make tolerance` | the threshold and ramps benches at tt without the 10 fF node floor, with the patch in charge form, and in charge form with gmin and abstol at 1e-17 |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model/ |
 | `make model-records` | the long records on the model under doc/model/ |
 | `make cosim` | the counter compiled by Verilator for d_cosim into build/cosim/ |
@@ -206,7 +206,7 @@ rests 1 s.
 
 | Bench | What it does |
 |---|---|
-| threshold | bisects the slowest waking ramp on each range to 0.5 percent, each trial from EN low. A trial counts as waking once the trip stage's output has fallen 0.2 V below VDD, after which the wake chain follows unconditionally, so trials end before its fast edges |
+| threshold | bisects the slowest waking ramp on each range to 0.5 percent, each trial from EN low. A trial counts as waking once the trip stage's output has fallen 0.2 V below VDD, after which the wake chain follows unconditionally, so trials end before its fast edges. A trial that ends before both its stop time and the trip ends the bench with an error |
 | ramps | enable, three ramps at 0.5 V/s and three at 2 V/s on the low range |
 | margin | three ramps at 0.6 and three at 1.67 V/s on the low range, then three at 6 and three at 16.7 V/s on the high range, 20 percent inside the test slopes |
 | channel | 0.5 and 2 V/s on the low range, RANGE high while armed, 5 and 20 V/s on the high range |

@@ -79,7 +79,9 @@ sample, since signoff leaves a row without a table when one of its samples gives
 | High-range threshold (V/s) | 9.64 | 0.32 | 8.81 | 10.60 | | |
 
 Sample 23 gave no value, because ngspice stopped with "Timestep too small" on the lead node at
-0.459 s, in a trial of the low range. The sigma of the range ratio is 4.4 percent of its mean, so
+0.459 s, in the third trial of the high range. Run alone with a pivot floor under gmin, the same
+sample gave a range ratio of 9.84 (high-range threshold 9.46 V/s), but the floor moved the stops
+to other samples, so it is not in the table (doc/failures/timestep-gate-nodes.md). The sigma of the range ratio is 4.4 percent of its mean, so
 8.0 lies 4.3 sigma below the mean. The 10 samples of each corner in the CI run give the range ratio
 from 9.16 to 10.48 at tt, 9.02 to 10.53 at slow and 9.33 to 10.38 at fast, and the low-range
 threshold from 0.675 V/s at slow to 1.494 V/s at fast, inside the 0.6 and 1.67 V/s ramps of the
@@ -100,24 +102,35 @@ doc/failures/timestep-gate-nodes.md, and the samples that stopped have no figure
 
 ## Tolerance check
 
-`make tolerance` runs the threshold and ramps benches at tt three times: plainly, with gmin and
-abstol at 1e-17 (corners/tolerance_gmin.toml) and without the 10 fF node floor
-(corners/tolerance_cshunt.toml). Runs of 2026-12-22 on the drawn core, with reltol=1e-4:
+`make tolerance` runs the threshold and ramps benches at tt four times. The plain run has the
+options of signoff/bobra.toml. The second drops the 10 fF node floor
+(corners/tolerance_cshunt.toml). The third takes the patch in charge form (`--at chargeform=1`),
+its charge source across 25.2 nF, which is the same circuit as the series form. The fourth takes
+the charge form with gmin and abstol at 1e-17 (corners/tolerance_gmin.toml) and is compared with
+the third. Runs of 2026-12-22 on the drawn core, with reltol=1e-4 (`make -j 4 tolerance`):
 
-| Run | Plain | Changed | Change |
-|---|---|---|---|
-| threshold without the node floor, low range (V/s) | 0.984953 | 0.981512 | -0.35 percent |
-| threshold without the node floor, high range (V/s) | 9.69591 | 9.66203 | -0.35 percent |
-| threshold without the node floor, range ratio | 9.84403 | 9.84403 | none |
-| ramps without the node floor, wakes at enable, at 0.5 V/s and at 2 V/s | 0, 0, 3 | 0, 0, 3 | none |
-| threshold and ramps with gmin and abstol at 1e-17 | | no figure | not finished |
+| Run | Against | Figure | Before | After | Change |
+|---|---|---|---|---|---|
+| no node floor | plain | threshold, low range (V/s) | 0.98495 | 0.98151 | -0.35 percent |
+| no node floor | plain | threshold, high range (V/s) | 9.6959 | 9.662 | -0.35 percent |
+| no node floor | plain | range ratio | 9.844 | 9.844 | none |
+| no node floor | plain | ramps, wakes at enable, at 0.5 V/s and at 2 V/s | 0, 0, 3 | 0, 0, 3 | none |
+| charge form | plain | threshold, low and high range (V/s) | 0.98495, 9.6959 | 0.98495, 9.6959 | none |
+| charge form | plain | ramps, wakes | 0, 0, 3 | 0, 0, 3 | none |
+| gmin and abstol at 1e-17 | charge form | threshold, low and high range (V/s) | 0.98495, 9.6959 | 0.98495, 9.6959 | none |
+| gmin and abstol at 1e-17 | charge form | ramps, wakes | 0, 0, 3 | 0, 0, 3 | none |
 
-Both thresholds move by one step of the bisection, which ends when its bracket is narrower than
-0.5 percent, so the floor moves them by no more than the bench resolves. With gmin and abstol at
-1e-17 neither run finished. After 53 minutes of CPU the threshold run had not finished its first
-trial, and both runs were stopped. The earlier run of the ramps bench with these settings, on
-2026-12-21, had not finished after 30 minutes either. So the check with gmin and abstol at 1e-17
-stands open on signoff/pending.
+Every figure moves by less than 1 percent. Without the node floor both thresholds move by one step
+of the bisection, which ends when its bracket is narrower than 0.5 percent, so the floor moves them
+by no more than the bench resolves. The peaks of WAKE before and between the ramps (ramps.enablepeak
+and ramps.peaka to ramps.peakc, 0.886 uV) are the same in every run.
+
+The charge form is needed for the runs at 1e-17. In series form the ramp source stands in series
+with the patch's 25.2 nF, and Newton holds the source's branch current to abstol. At 1e-17 A the
+step stayed near 0.1 us while nothing moved. A lone threshold trial at 0.98 V/s took 30,000 steps
+and 1,411 s of CPU to go from 0.05 to 0.065 s, and the earlier runs at 1e-17, on 2026-12-21 and
+2026-12-22, were stopped unfinished. In charge form the same trial took 3.5 s of CPU. This is the same cause as the cost of the
+co-simulation (doc/failures/timestep-gate-nodes.md).
 
 ## Ramps with 30 mismatch samples
 

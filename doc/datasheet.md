@@ -302,13 +302,12 @@ that `make layout` writes.
 
 ## Limits not met
 
-The first two rows stand on signoff's pending list as open. The last is a stretch row, which
-gates nothing, missed at two crossings outside CI.
+The first row stands on signoff's pending list as open. The second is a stretch row, which gates
+nothing, missed at two crossings outside CI.
 
 | Item | Limit | Best figure | State |
 |---|---|---|---|
 | Mismatch runs of `make mismatch` | every sample meets its rows | every sample that ran met them, range ratio 8.94 to 11.06 over 99 samples at tt | 5 of 220 sample runs stopped with "Timestep too small" and gave no figure |
-| Tolerance check, gmin and abstol at 1e-17 and no node floor | figures move by under 1 percent | -0.35 percent without the node floor | the runs at 1e-17 did not finish |
 | Low-range threshold at the crossings, stretch | 0.7 to 1.4 V/s | 0.694 and 1.558 V/s | missed at ff with wcs passives and at ss with bcs passives |
 
 The mismatch and tolerance figures are in Corners, crossings and mismatch, sections Mismatch and

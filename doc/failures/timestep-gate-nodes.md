@@ -115,3 +115,46 @@ Since none of these settings stopped fewer runs than the series form, and every 
 passed with it, the other benches keep the series form and the options of the last CI run. The
 stall at a trip itself is not understood. It comes at femtosecond steps, where every node carries
 at least 1 S of its 10 fF floor, so no plain linear cause accounts for it.
+
+## Stalls at a trip over mismatch samples
+
+`make mismatch` of 2026-12-22 lost 5 of its 220 sample runs to "Timestep too small" at a trip
+(doc/corners.md, section Mismatch). Sample 23 of the range ratio run at tt stopped in the third
+trial of the high range, at 9.90611 V/s. That trial, run alone from the sample's deck, stops at the
+same time (0.459124 s) every time, in a few seconds of CPU, so it serves as a test case.
+
+The threshold bench went on after that trial and counted it as no wake, so the high-range threshold
+it printed, 9.93 V/s, was wrong. signoff voided the run for the ngspice error, so no figure of it was
+used. A trial that ends before both its stop time and the trip now ends the bench with an error.
+
+The step before the stall was 2.8 ms. A, the trip stage's output, was at 3.105 V and falling, and B,
+the first inverter's output, was still at 2 mV. The next step was cut down to 1.25e-14 s without
+one success. itl4 at 4 and at 100 gave the same 4,873 Newton iterations as the default, so the
+iteration limit is not what turned the steps away. Each of these changes, one at a time, let the
+trial through: reltol 1e-3, abstol 1e-12, vntol 1e-4, gmin 1e-12, trapezoidal integration, no
+node floor, trtol 7, chgtol 1e-16, 0.2 pF on PIE, the KLU solver, and the patch in charge form.
+
+The pivot floor pivtol also let it through. With pivtol at any value from 1e-14 to 1e-20 the runs
+were the same as each other to the last step, and left the default run (pivtol 1e-13) at the enable
+edge, 1 ms in. So the default runs turned away pivots between 1e-14 and 1e-13, though gmin is
+1e-15 and pivots that small are real in a circuit of picoampere currents. With pivtol at 1e-17 the
+whole deck of sample 23 ran through, with the stalled trial now a wake and the high-range threshold
+at 9.46 V/s (range ratio 9.84), and so did margin samples 8 and 14 at slow, which had stalled.
+
+`make mismatch` with pivtol=1e-17 in every configuration, run on 2026-12-22 and stopped after about
+40 minutes, did not stall less. Of the runs that had ended, these stopped:
+
+| Run | Ended | Stopped |
+|---|---|---|
+| range ratio at tt | 28 | 0 |
+| ramps at fast | 20 | 0 |
+| margin at fast | 30 | 0 |
+| ramps at slow | 22 | 2 (samples 21 and 24) |
+| margin at slow | 11 | 2 (samples 2 and 7) |
+
+Margin sample 2 at slow stopped at 15.4297 s, during the trip of a 1.67 V/s ramp, with A at 2.76 V
+and falling and B at 0.1 mV, the same point of the trip as sample 23. ngspice named the kit's ESD
+diode at PIE this time. Since the pivot floor moved the stalls to other samples and did not make
+them fewer, the options stay as CI ran them. The stall is not understood. It comes where B is about
+to switch after a step of milliseconds, and every small change of options or circuit moves which
+run stops. It stands on signoff/pending as mismatch_stalled_samples.
