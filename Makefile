@@ -29,7 +29,7 @@ python-packages:
 	  $(PYTHON) -m pip install -q $$package || exit 1; \
 	done
 
-# every configuration, whole
+# every configuration, whole, then the open items
 # SIGNOFF OPEN passes here because its failures are all on signoff/pending.
 signoff: layout model cosim
 	@mkdir -p build
@@ -43,6 +43,8 @@ signoff: layout model cosim
 	  echo "$$name: $${verdict:-no verdict} (exit $$code)"; \
 	  if [ $$code -ne 0 ] || [ -z "$$verdict" ]; then status=1; fi; \
 	done; \
+	echo "open items, signoff/pending:"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
 
 # every drawn block from its Magic script

@@ -82,3 +82,8 @@ and nothing else running on the machine, took 1,709 s: 1,283 s for the rows, 366
 and 60 s for the rest. The leakage states started about 12 minutes into the rows. Every
 configuration ended with SIGNOFF PASS. That is inside the 30-minute aim by 91 s, so a slower
 machine may take longer.
+
+A clean-clone run of .ci/run on commit b1fe999 (2026-12-22), with the bench decks that take the
+patch form as a parameter and nothing else running, took 1,703 s from start to end, 1,699 s of it in
+`make test`: 1,259 s for the rows and 382 s for the faults of signoff/bobra.toml. Every
+configuration ended with SIGNOFF PASS.
