@@ -172,7 +172,7 @@ configuration in signoff/:
 
     make test
 
-On 8 cores `make test` took 1,699 s in the last clean-clone run of .ci/run (doc/cpu-time.md).
+On 8 cores `make test` took 1,705 s in the last clean-clone run of .ci/run (doc/cpu-time.md).
 
 | Target | What it does |
 |---|---|

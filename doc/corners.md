@@ -81,8 +81,8 @@ sample, since signoff leaves a row without a table when one of its samples gives
 Sample 23 gave no value, because ngspice stopped with "Timestep too small" on the lead node at
 0.459 s, in the third trial of the high range. Run alone with a pivot floor under gmin, the same
 sample gave a range ratio of 9.84 (high-range threshold 9.46 V/s), but the floor moved the stops
-to other samples, so it is not in the table (doc/failures/timestep-gate-nodes.md). The sigma of the range ratio is 4.4 percent of its mean, so
-8.0 lies 4.3 sigma below the mean. The 10 samples of each corner in the CI run give the range ratio
+to other samples, so it is not in the table (doc/failures/timestep-gate-nodes.md). The sigma of
+the range ratio is 4.4 percent of its mean, so 8.0 lies 4.3 sigma below the mean. The 10 samples of each corner in the CI run give the range ratio
 from 9.16 to 10.48 at tt, 9.02 to 10.53 at slow and 9.33 to 10.38 at fast, and the low-range
 threshold from 0.675 V/s at slow to 1.494 V/s at fast, inside the 0.6 and 1.67 V/s ramps of the
 margin rows.
@@ -128,9 +128,9 @@ and ramps.peaka to ramps.peakc, 0.886 uV) are the same in every run.
 The charge form is needed for the runs at 1e-17. In series form the ramp source stands in series
 with the patch's 25.2 nF, and Newton holds the source's branch current to abstol. At 1e-17 A the
 step stayed near 0.1 us while nothing moved. A lone threshold trial at 0.98 V/s took 30,000 steps
-and 1,411 s of CPU to go from 0.05 to 0.065 s, and the earlier runs at 1e-17, on 2026-12-21 and
-2026-12-22, were stopped unfinished. In charge form the same trial took 3.5 s of CPU. This is the same cause as the cost of the
-co-simulation (doc/failures/timestep-gate-nodes.md).
+and 1,411 s of CPU to reach 0.065 s, most of them after 0.05 s, and the earlier runs at 1e-17, on
+2026-12-21 and 2026-12-22, were stopped unfinished. In charge form the whole trial took 3.5 s of
+CPU. This is the same cause as the cost of the co-simulation (doc/failures/timestep-gate-nodes.md).
 
 ## Ramps with 30 mismatch samples
 

@@ -86,4 +86,6 @@ machine may take longer.
 A clean-clone run of .ci/run on commit b1fe999 (2026-12-22), with the bench decks that take the
 patch form as a parameter and nothing else running, took 1,703 s from start to end, 1,699 s of it in
 `make test`: 1,259 s for the rows and 382 s for the faults of signoff/bobra.toml. Every
-configuration ended with SIGNOFF PASS.
+configuration ended with SIGNOFF PASS. The run on commit cca1512, which only adds the
+print of signoff/pending at the end of `make signoff`, took 1,708 s, 1,705 s of it in `make test`
+(1,286 s rows, 360 s faults), again with SIGNOFF PASS for every configuration.

@@ -134,17 +134,17 @@ iteration limit is not what turned the steps away. Each of these changes, one at
 trial through: reltol 1e-3, abstol 1e-12, vntol 1e-4, gmin 1e-12, trapezoidal integration, no
 node floor, trtol 7, chgtol 1e-16, 0.2 pF on PIE, the KLU solver, and the patch in charge form.
 
-The pivot floor pivtol also let it through. With pivtol at any value from 1e-14 to 1e-20 the runs
-were the same as each other to the last step, and left the default run (pivtol 1e-13) at the enable
-edge, 1 ms in. So the default runs turned away pivots between 1e-14 and 1e-13, though gmin is
+The pivot floor pivtol also let it through. With pivtol at 1e-14, 1e-15, 1e-17 and 1e-20 the runs
+took the same 12,612 Newton iterations and 501 rejected steps, and each left the default run
+(pivtol 1e-13) at the same step of the enable edge, 1 ms in. So the default runs turned away pivots between 1e-14 and 1e-13, though gmin is
 1e-15 and pivots that small are real in a circuit of picoampere currents. With pivtol at 1e-17 the
 whole deck of sample 23 ran through, with the stalled trial now a wake and the high-range threshold
 at 9.46 V/s (range ratio 9.84), and so did margin samples 8 and 14 at slow, which had stalled.
 
 `make mismatch` with pivtol=1e-17 in every configuration, run on 2026-12-22 and stopped after about
-40 minutes, did not stall less. Of the runs that had ended, these stopped:
+40 minutes, did not stall less. These are the sample runs that had ended by then:
 
-| Run | Ended | Stopped |
+| Run | Ran through | Stopped |
 |---|---|---|
 | range ratio at tt | 28 | 0 |
 | ramps at fast | 20 | 0 |
