@@ -88,6 +88,9 @@ the change of the lead node between iterations, so the lead node had to settle t
 femtovolts. After every breakpoint the step fell to about 0.1 us and could not grow again for tens
 of microseconds.
 
+The same cause kept the runs of `make tolerance` with gmin and abstol at 1e-17 from finishing, so
+those runs take the patch in charge form (doc/corners.md, section Tolerance check).
+
 The d_cosim bench now models the patch by its charge source across the 25.2 nF, the usual
 equivalent of a piezo patch. The source current is 25.2 nF times the slope of the open-circuit
 voltage, read through a copy of the capacitance that the ramp source drives alone, so no source
@@ -136,13 +139,15 @@ node floor, trtol 7, chgtol 1e-16, 0.2 pF on PIE, the KLU solver, and the patch 
 
 The pivot floor pivtol also let it through. With pivtol at 1e-14, 1e-15, 1e-17 and 1e-20 the runs
 took the same 12,612 Newton iterations and 501 rejected steps, and each left the default run
-(pivtol 1e-13) at the same step of the enable edge, 1 ms in. So the default runs turned away pivots between 1e-14 and 1e-13, though gmin is
-1e-15 and pivots that small are real in a circuit of picoampere currents. With pivtol at 1e-17 the
+(pivtol 1e-13) at the same step of the enable edge, 1 ms in. So the default runs turned away
+pivots between 1e-14 and 1e-13, though gmin is 1e-15 and pivots that small can be real in a
+circuit of picoampere currents. With pivtol at 1e-17 the
 whole deck of sample 23 ran through, with the stalled trial now a wake and the high-range threshold
 at 9.46 V/s (range ratio 9.84), and so did margin samples 8 and 14 at slow, which had stalled.
 
-`make mismatch` with pivtol=1e-17 in every configuration, run on 2026-12-22 and stopped after about
-40 minutes, did not stall less. These are the sample runs that had ended by then:
+`make -j 4 SIM_CORES=2 mismatch`, run on 2026-12-22 with pivtol=1e-17 added to the [spice]
+options of every configuration (an edit that was not kept) and stopped after about 40 minutes, did
+not stall less. These are the sample runs that had ended by then:
 
 | Run | Ran through | Stopped |
 |---|---|---|
@@ -155,6 +160,6 @@ at 9.46 V/s (range ratio 9.84), and so did margin samples 8 and 14 at slow, whic
 Margin sample 2 at slow stopped at 15.4297 s, during the trip of a 1.67 V/s ramp, with A at 2.76 V
 and falling and B at 0.1 mV, the same point of the trip as sample 23. ngspice named the kit's ESD
 diode at PIE this time. Since the pivot floor moved the stalls to other samples and did not make
-them fewer, the options stay as CI ran them. The stall is not understood. It comes where B is about
-to switch after a step of milliseconds, and every small change of options or circuit moves which
-run stops. It stands on signoff/pending as mismatch_stalled_samples.
+them fewer, the options stay as CI ran them. The stall is not understood. In both cases looked at
+it comes where B is about to switch after a step of milliseconds, and every small change of options
+or circuit moves which run stops. It stands on signoff/pending as mismatch_stalled_samples.
