@@ -125,7 +125,17 @@ The model's threshold stays within 3.5 percent of the transistors' at the three 
 
 The fault tests/faults/model_range_inverted.patch reads RANGE inverted in the model. The model's
 low-range threshold then lies beyond the bisection's bracket and the row fails, at +143 percent at
-tt in a patched copy with the final block run. The fault was not run at slow and fast.
+tt in a patched copy with the final block run. The fault was not run at slow and fast. It is a
+fault of the model itself, not of a circuit.
+
+The row model_low holds the model's own low-range threshold at tt to the specification's 0.7 to
+1.3 V/s. The agreement row cannot see a slip in a block, because the model takes its parameters
+from the same blocks and moves with the transistors. The fault
+tests/faults/reference_output_length.patch draws the CTAT output unit of IPA in the reference 4 um
+long instead of 8 um. In a patched copy at tt (`signoff sim signoff/bobra.toml model --corner tt
+--samples 0`, 2026-12-23) the fitted unit current rose from 5.56 to 9.65 pA and the model's
+low-range threshold to 1.706 V/s, against 1.700 V/s on the transistors, so model_threshold stayed
+met at +0.35 percent and model_low failed.
 
 ## Records
 
