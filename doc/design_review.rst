@@ -171,7 +171,8 @@ checked with single benches at single corners before the layouts were drawn.
        discharge current was PTAT over rhigh.
      - high
      - A CTAT core (VGS over rhigh) in the reference supplies three quarters of IPA. The threshold
-       holds within 1.5 percent over 0 to 70 C at tt and is centred between the corners.
+       holds within about 2 percent over 0 to 70 C at tt (1.8 percent in the crossing runs, 2.1 percent
+       in the datasheet's run over temperature) and is centred between the corners.
      - threshold bench (threshold_low, threshold_spread), the margin bench at every corner
        (margin_low_slow, margin_low_fast, margin_high_slow, margin_high_fast), the crossing runs
    * - 14

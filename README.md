@@ -23,8 +23,9 @@ for a later trim or third range, but has no switch to VF.
 The discharge bias IPA is a quarter PTAT, from a beta multiplier on rhigh, and three quarters CTAT,
 from a second core that holds the weak-inversion VGS of an nMOS across rhigh. The PTAT current
 rises about 0.55 percent a kelvin and the CTAT current falls about 0.23 percent a kelvin, so the
-threshold holds within 1.5 percent over 0 to 70 C. Each core has its own start node, which comes up
-with the supply or is charged in power-down, and which its own core discharges once it runs.
+threshold holds within about 2 percent over 0 to 70 C at tt. Each core has its own start node,
+which comes up with the supply or is charged in power-down, and which its own core discharges once
+it runs.
 
 A replica node VR has its own Cc, with its bottom plates on VSS, and its own diode array with the
 same selection. The threshold stage compares VF with VR rather than with a fixed current, so a move
