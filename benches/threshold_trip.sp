@@ -13,7 +13,10 @@ idiode vr vss dc 5p
 
 * VF from VR, then a 1 V/s ramp upward
 * The buffer copies VR, so the ramp starts from rest whatever the corner's diode drop.
-.param start=20m stop=320m
+* The ramp starts after 0.2 s, because at ff the operating point converges only by ngspice's
+* transient fallback since VR carries the replica kick capacitor, and leaves VR 0.2 V low. On 5 pA
+* VR was still 7.5 mV short of rest after 20 ms.
+.param start=0.2 stop=0.5
 ecopy vrcopy 0 vr 0 1
 vramp vf vrcopy pwl(0 0 {start} 0 {stop} {stop-start})
 

@@ -7,7 +7,10 @@ set output build/layout
 set row_x 12.5
 
 # trunk column, one Metal4 trunk a net, left of the rows
-set trunk_nets {DTRIP DREPLICA A RMIRROR HGATE ENB_HV EN_HV B PBIAS IS Y}
+set trunk_nets {DTRIP DREPLICA A RMIRROR ENB_HV EN_HV B PBIAS IS Y}
+
+# nets joined inside a device, with no track
+set local_nets {LEG}
 set trunk_pitch 0.8
 set trunk_x0 0.8
 
@@ -27,12 +30,15 @@ set tap_width 0.44
 set pad_clearance 0.9
 
 # track order of each channel, from the bottom
-# PBIAS, IS and KICK lie between nets that stay still while armed, or behind two empty tracks (-),
-# so that X, Y, B and A couple little onto them.
-set order_channel2_low {WAKE_HV Z HOLDB Y X B HGATE A RMIRROR EN_HV KICK ENB_HV HOLD PBIAS IS}
-set order_channel2_high {IS PBIAS - - Y B}
-set order_channel1_low {A HGATE RMIRROR}
-set order_channel1_high {RMIRROR DREPLICA DTRIP A B ENB_HV PBIAS EN_HV}
+# PBIAS, IS, KICK and KICKREPLICA lie between nets that stay still while armed, or behind empty
+# tracks (-), so that X, Y, B and A couple little onto them. A VDD track (+) shields B from A in the
+# lower half of channel 2, and B from ENB_HV in the upper half of channel 1, where the B track of
+# the hysteresis switch runs to the middle of the mirror row. EN_HV and ENB_HV switch at enable, and
+# 37 fF from them onto B, with EN_HV as the shield, lifted B by 1 V there and woke the host.
+set order_channel2_low {WAKE_HV Z HOLDB Y X B + A RMIRROR EN_HV KICK ENB_HV KICKREPLICA HOLD PBIAS IS}
+set order_channel2_high {IS PBIAS KICKREPLICA - Y B}
+set order_channel1_low {A - RMIRROR}
+set order_channel1_high {RMIRROR DREPLICA DTRIP A B + ENB_HV PBIAS EN_HV}
 
 # pMOS row under the pair
 # A device is {instance w l nf strips gates}, with w per finger and the nets of its diffusion
@@ -50,13 +56,14 @@ set row_p1 {
 }
 
 # replica mirror row
-# Ten input fingers (M), the load (L) and the hysteresis unit (H) share one diffusion, with a
-# dummy on VSS at each end. Each drain strip serves two fingers, so L and H share the drain on A.
-# Five pairs of input fingers cannot sit evenly about them, so they lie half a pair right of centre.
+# Ten input fingers (M), the load (L), the hysteresis unit (H) and its switch (S) share one
+# diffusion, with a dummy on VSS at each end. Each drain strip serves two fingers, so L and H share
+# the drain on A, and H and S share LEG. The input fingers lie six left and four right of the load,
+# their centroid 0.3 of a finger left of it.
 set row_n1 {
-    {xmirror 1 10 14
-        {VSS VSS RMIRROR VSS RMIRROR VSS RMIRROR VSS A VSS RMIRROR VSS RMIRROR VSS VSS}
-        {VSS RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR HGATE RMIRROR RMIRROR RMIRROR RMIRROR VSS}}
+    {xmirror 1 10 15
+        {VSS VSS RMIRROR VSS RMIRROR VSS RMIRROR VSS A LEG VSS RMIRROR VSS RMIRROR VSS VSS}
+        {VSS RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR RMIRROR B RMIRROR RMIRROR RMIRROR RMIRROR VSS}}
 }
 
 # bias row
@@ -65,6 +72,8 @@ set row_n2 {
     {xbiasp 1 10 1 {PBIAS VSS} {IS}}
     {xinv1n 1 10 1 {B VSS} {IS}}
     {xinv2n 1 10 1 {Y VSS} {IS}}
+    {xkickrestorereplica 1 4 1 {VSS KICKREPLICA} {VSS}}
+    {xkickdiodereplica 1 4 1 {KICKREPLICA VSS} {KICKREPLICA}}
 }
 
 # wake chain, pMOS part
@@ -89,7 +98,6 @@ set row_p3 {
 # onto one shared IS track and closer vias break the Via2 spacing.
 set row_n3 {
     {xstretchpull 1 1 1 {X VSS} {B}}
-    {xhysteresisoff 0.5 1 1 {HGATE VSS} {X}}
     {xinv2clamp 0.5 1 1 {Y VSS} {ENB_HV}}
     {xinv3n 1 1 1 {Z VSS} {Y}}
     {xoutn 0.5 0.5 1 {WAKE_HV VSS} {Z}}
@@ -98,13 +106,13 @@ set row_n3 {
     {xholdy 0.5 1 1 {Y VSS} {HOLD}}
     {xholdclamp 0.5 1 1 {HOLD VSS} {ENB_HV}}
     {xholdsink 1 10 1 {HOLD VSS} {IS}}
-    {xhysteresispass 0.5 1 1 {HGATE RMIRROR} {B}}
     {xclampmirror 0.5 1 1 {RMIRROR VSS} {ENB_HV}}
     {xinv1clamp 0.5 1 1 {B VSS} {ENB_HV}}
     {xbiasclamp 0.5 1 1 {IS VSS} {ENB_HV}}
     {xkickrestore 1 4 1 {VSS KICK} {VSS}}
     {xkickdiode 1 4 1 {KICK VSS} {KICK}}
     {xkickpull 5 4 1 {A VSS} {KICK}}
+    {xkickpullreplica 5 4 1 {VSS VSS} {KICKREPLICA}}
 }
 
 # trip pair, 12 fingers each of 12/2 um
@@ -152,6 +160,26 @@ proc via {level x y} {
     rectangle via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# via stack from Metal3 to Metal5, under a TopMetal1 strap
+proc via_stack {x y} {
+    rectangle m3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rectangle m4 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rectangle m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rectangle via3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rectangle via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rectangle via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# tab below a kick capacitor's bottom plate, down on Metal4 to a channel track
+proc kick_tab {x cap_y track_y} {
+    set tab_y [expr {$cap_y - 6.35 - 1.5}]
+    rectangle m5 [expr {$x - 0.5}] [expr {$tab_y - 0.5}] [expr {$x + 0.5}] [expr {$cap_y - 6.0}]
+    rectangle m4 [expr {$x - 0.45}] [expr {$tab_y - 0.45}] [expr {$x + 0.45}] [expr {$tab_y + 0.45}]
+    rectangle via4 [expr {$x - 0.25}] [expr {$tab_y - 0.25}] [expr {$x + 0.25}] [expr {$tab_y + 0.25}]
+    rectangle m4 [expr {$x - 0.15}] [expr {$track_y - 0.15}] [expr {$x + 0.15}] $tab_y
+    via 3 $x $track_y
+}
+
 # tap strip with its contacts and Metal1
 proc tap {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
@@ -178,7 +206,7 @@ proc row_extent {devices} {
 # Facing down, the gate pads are below the diffusion and the supply rail above, facing up the
 # reverse. edge is the diffusion edge on the pad side.
 proc draw_row {kind facing x0 edge rail devices} {
-    global cell device_gap
+    global cell device_gap local_nets
     set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
     set generator [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     set side [expr {$facing eq "down" ? -1 : 1}]
@@ -220,7 +248,7 @@ proc draw_row {kind facing x0 edge rail devices} {
             set strip_x [expr {$center + ($j - $nf / 2.0) * $pitch}]
             if {$net eq $supply} {
                 rectangle m1 [expr {$strip_x - 0.15}] [expr {min($middle, $rail)}] [expr {$strip_x + 0.15}] [expr {max($middle, $rail)}]
-            } else {
+            } elseif {$net ni $local_nets} {
                 lappend terminals [list $net $strip_x $middle]
             }
         }
@@ -262,10 +290,14 @@ proc draw_row {kind facing x0 edge rail devices} {
 
 # Give each net of a terminal set its track, in the order given from the bottom.
 proc assign_tracks {terminals order first_y step} {
+    global shield_tracks
     set tracks [dict create]
+    set shields {}
     set y $first_y
     foreach net $order {
-        if {$net ne "-"} {
+        if {$net eq "+"} {
+            lappend shields $y
+        } elseif {$net ne "-"} {
             dict set tracks $net $y
         }
         set y [expr {$y + $step}]
@@ -280,6 +312,9 @@ proc assign_tracks {terminals order first_y step} {
         if {$net ni $used} {
             error "track of $net serves no terminal"
         }
+    }
+    foreach shield $shields {
+        lappend shield_tracks [list $shield $order]
     }
     return [list $tracks $y]
 }
@@ -312,9 +347,10 @@ proc add_span {net y x} {
 proc build {} {
     global cell output row_x trunk_nets trunk_pitch trunk_x0 vdd_strap_x vss_strap_x
     global track_pitch track_half device_gap tap_gap tap_width pad_clearance
-    global row_p1 row_n1 row_n2 row_p3 row_n3 pair_fingers pair_width pair_length track_spans
+    global row_p1 row_n1 row_n2 row_p3 row_n3 pair_fingers pair_width pair_length track_spans shield_tracks
     global order_channel2_low order_channel2_high order_channel1_low order_channel1_high
     set track_spans [dict create]
+    set shield_tracks {}
     cellname create $cell
     load $cell
     box values 0 0 0 0
@@ -359,7 +395,11 @@ proc build {} {
     puts "drawing the replica mirror row"
     lassign [row_extent $row_n1] width_n1 tall_n1
     set edge1 [expr {$rail2 + $tap_width / 2.0 + $tap_gap + $tall_n1}]
-    set terminals_low1 [draw_row n up $row_x $edge1 $rail2 $row_n1]
+    set terminals_mirror [draw_row n up $row_x $edge1 $rail2 $row_n1]
+
+    # the switch gate on B goes to the upper tracks, the rest to the lower
+    set terminals_low1 [lsearch -all -inline -not -index 0 $terminals_mirror B]
+    set terminals_switch [lsearch -all -inline -index 0 $terminals_mirror B]
 
     # channel 1, mirror tracks low, pMOS tracks high
     set first [expr {$edge1 + 0.22 + $pad_clearance}]
@@ -372,7 +412,7 @@ proc build {} {
     set edge_p1 [expr {$pad_p1 + 0.22}]
     lassign [row_extent $row_p1] width_p1 tall_p1
     set rail_p1 [expr {$edge_p1 + $tall_p1 + $tap_gap + $tap_width / 2.0}]
-    set terminals_up1 [draw_row p down $row_x $edge_p1 $rail_p1 $row_p1]
+    set terminals_up1 [concat [draw_row p down $row_x $edge_p1 $rail_p1 $row_p1] $terminals_switch]
     lassign [assign_tracks $terminals_up1 $order_channel1_high $next $track_pitch] tracks_up1
     draw_stubs $terminals_low1 $tracks_low1
     draw_stubs $terminals_up1 $tracks_up1
@@ -453,7 +493,7 @@ proc build {} {
     }
 
     # kick capacitor right of the pair, VF on its top plate
-    puts "drawing the kick capacitor"
+    puts "drawing the kick capacitors"
     device cap_cmim ${cell}_kickcap {w 11.5 l 11.5 doports 0}
     load $cell
     set cap_x [expr {$tap_right + $tap_width + 3.5 + 6.35}]
@@ -462,26 +502,35 @@ proc build {} {
 
     # VF stack from the bus to TopMetal1, left of the bottom plate
     set stack_x [expr {$cap_x - 6.35 - 1.6}]
-    set y $pair_high_pad
-    add_span VF $y $stack_x
-    rectangle m3 [expr {$stack_x - 0.45}] [expr {$y - 0.45}] [expr {$stack_x + 0.45}] [expr {$y + 0.45}]
-    rectangle m4 [expr {$stack_x - 0.45}] [expr {$y - 0.45}] [expr {$stack_x + 0.45}] [expr {$y + 0.45}]
-    rectangle m5 [expr {$stack_x - 0.5}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
-    rectangle via3 [expr {$stack_x - 0.25}] [expr {$y - 0.25}] [expr {$stack_x + 0.25}] [expr {$y + 0.25}]
-    rectangle via4 [expr {$stack_x - 0.25}] [expr {$y - 0.25}] [expr {$stack_x + 0.25}] [expr {$y + 0.25}]
-    rectangle via5 [expr {$stack_x - 0.31}] [expr {$y - 0.31}] [expr {$stack_x + 0.31}] [expr {$y + 0.31}]
-    rectangle m6 [expr {$stack_x - 1.0}] [expr {$y - 1.0}] $cap_x [expr {$y + 1.0}]
+    add_span VF $pair_high_pad $stack_x
+    via_stack $stack_x $pair_high_pad
+    rectangle m6 [expr {$stack_x - 1.0}] [expr {$pair_high_pad - 1.0}] $cap_x [expr {$pair_high_pad + 1.0}]
 
-    # KICK tab below the bottom plate, down to its trunk
-    set kick_x $cap_x
-    set kick_y [expr {$cap_y - 6.35 - 1.5}]
-    rectangle m5 [expr {$kick_x - 0.5}] [expr {$kick_y - 0.5}] [expr {$kick_x + 0.5}] [expr {$cap_y - 6.0}]
-    rectangle m4 [expr {$kick_x - 0.45}] [expr {$kick_y - 0.45}] [expr {$kick_x + 0.45}] [expr {$kick_y + 0.45}]
-    rectangle via4 [expr {$kick_x - 0.25}] [expr {$kick_y - 0.25}] [expr {$kick_x + 0.25}] [expr {$kick_y + 0.25}]
+    # KICK tab below the bottom plate, down to its track
     set kick_track [dict get $tracks_low2 KICK]
-    rectangle m4 [expr {$kick_x - 0.15}] [expr {$kick_track - 0.15}] [expr {$kick_x + 0.15}] $kick_y
-    via 3 $kick_x $kick_track
-    add_span KICK $kick_track $kick_x
+    kick_tab $cap_x $cap_y $kick_track
+    add_span KICK $kick_track $cap_x
+
+    # replica kick capacitor, VR on its top plate
+    # It is the same cell as the VF one, at the same height and 18 um to the right. VR reaches its
+    # stack from the lower gate line of the pair and climbs on TopMetal1 to the height of the VF
+    # strap. The stack lies 0.5 um further left of the bottom plate than the VF one, because the
+    # climb and the top plate left a TopMetal1 notch of 1.4 um. KICKREPLICA drops past its track in
+    # the upper half of channel 2, for the diode and restore replicas, to its track in the lower
+    # half, for the dummy pull gate.
+    set replica_x [expr {$cap_x + 18.0}]
+    place ${cell}_kickcap xkickcapreplica $replica_x $cap_y
+    set stack_x [expr {$replica_x - 6.35 - 2.1}]
+    add_span VR $pair_low_pad $stack_x
+    via_stack $stack_x $pair_low_pad
+    rectangle m6 [expr {$stack_x - 1.0}] [expr {$pair_low_pad - 1.0}] [expr {$stack_x + 1.0}] [expr {$pair_high_pad + 1.0}]
+    rectangle m6 [expr {$stack_x - 1.0}] [expr {$pair_high_pad - 1.0}] $replica_x [expr {$pair_high_pad + 1.0}]
+    set replica_low [dict get $tracks_low2 KICKREPLICA]
+    set replica_high [dict get $tracks_up2 KICKREPLICA]
+    kick_tab $replica_x $cap_y $replica_low
+    via 3 $replica_x $replica_high
+    add_span KICKREPLICA $replica_low $replica_x
+    add_span KICKREPLICA $replica_high $replica_x
 
     # trunks joining the tracks of a net
     puts "drawing the trunks"
@@ -507,6 +556,24 @@ proc build {} {
                 add_span $net $y $x
             }
         }
+    }
+
+    # VDD shield tracks from the VDD strap as far as the longer of their neighbours
+    foreach shield $shield_tracks {
+        lassign $shield y order
+        set k [lsearch -exact $order +]
+        set far $vdd_strap_x
+        foreach net [list [lindex $order [expr {$k - 1}]] [lindex $order [expr {$k + 1}]]] {
+            dict for {key span} $track_spans {
+                lassign $key span_net span_y
+                if {$span_net eq $net && abs($span_y - $y) < 0.7} {
+                    set far [expr {max($far, [lindex $span 1])}]
+                }
+            }
+        }
+        add_span VDD $y $vdd_strap_x
+        add_span VDD $y $far
+        via 2 $vdd_strap_x $y
     }
 
     # Metal3 tracks and lines

@@ -11,8 +11,10 @@ xreplica DREPLICA VR VDD VDD sg13_hv_pmos w=144u l=2u ng=12
 
 * drain cut for the trip pair
 * With VR parked at VSS the replica device would carry microamperes, so both drains are cut in
-* power-down. Cutting the drains rather than the sources leaves no node floating. 4/1 drops
-* microvolts at 0.6 nA.
+* power-down. Cutting the drains rather than the sources leaves no node floating. The 4/1 trip cut
+* passes A, near VDD, and drops microvolts. The replica cut passes RMIRROR, 0.25 to 0.46 V, with its
+* gate at VSS, so it drops 0.75 to 0.90 V at 0.6 nA over the corners and DREPLICA sits near 1.2 V,
+* where the replica device is still saturated (schematic, trip offset bench with current probes).
 xcuttrip A ENB_HV DTRIP VDD sg13_hv_pmos w=4u l=1u
 xcutreplica RMIRROR ENB_HV DREPLICA VDD sg13_hv_pmos w=4u l=1u
 
@@ -20,8 +22,11 @@ xcutreplica RMIRROR ENB_HV DREPLICA VDD sg13_hv_pmos w=4u l=1u
 * Ten 1/10 fingers in the input against one in the load set K. L of 10 um keeps the ratio
 * insensitive to edge effects.
 * The load follows the replica, so a move of VDD common to VF and VR never trips the stage.
-* The load sits at VDS near VDD and the input at 0.3 V, so drain-induced barrier lowering makes the
-* working ratio smaller, about 6 at ff, 3.6 V, 70 C.
+* The load sits at VDS near VDD and the input at 0.25 to 0.46 V, but at L of 10 um drain-induced
+* barrier lowering moves the ratio little. At the trip the input carries 9.8 times the load's
+* current at tt, slow and fast (schematic, trip offset bench with current probes). The K of 8.3,
+* 9.8 and 11.2 fitted for the model at slow, tt and fast (BOBRA channel model, Parameters) is the
+* ratio of the pair's currents at the trip, which also holds the floor's pull-up on A.
 xmirrorin RMIRROR RMIRROR VSS VSS sg13_hv_nmos w=10u l=10u ng=10
 xload A RMIRROR VSS VSS sg13_hv_nmos w=1u l=10u
 
@@ -44,19 +49,29 @@ xkickpull A KICK VSS VSS sg13_hv_nmos w=5u l=4u
 * conducts only while KICK is below VSS, and so pulls it back up.
 xkickrestore VSS VSS KICK VSS sg13_hv_nmos w=1u l=4u
 
+* replica kick on VR
+* The supply-fall immunity rests on VF matching VR, so VR gets the same 0.2 pF into a node loaded
+* as KICK is: a replica of the diode and the restore device, and the gate of a dummy pull device
+* with drain and source on VSS. Nothing here acts on A or on another node of the stage.
+xkickcapreplica VR KICKREPLICA cap_cmim w=11.5u l=11.5u
+xkickdiodereplica KICKREPLICA KICKREPLICA VSS VSS sg13_hv_nmos w=1u l=4u
+xkickrestorereplica VSS VSS KICKREPLICA VSS sg13_hv_nmos w=1u l=4u
+xkickpullreplica VSS KICKREPLICA VSS VSS sg13_hv_nmos w=5u l=4u
+
 * replica floor, about 9 pA from PBIAS
 * When VDD falls faster than the sinks can follow, both VF and VR currents collapse and the load
 * mirror lags behind the replica. This small pull-up then holds A high, so only a live replica trips.
 xfloor A PBIAS VDD VDD sg13_hv_pmos w=1u l=100u
 
 * hysteresis leg, one more unit while tripped
-* One unit of the mirror halves K while tripped, n UT ln 2 of hysteresis on VF - VR. The 0.5/1
-* switches only pass a gate voltage.
-* Its gate is switched between RMIRROR and VSS, so no node sits between two devices that are off.
-* X, low through the stretch, releases the gate clamp, so the leg stays on until X recovers.
-xhysteresis A HGATE VSS VSS sg13_hv_nmos w=1u l=10u
-xhysteresispass HGATE B RMIRROR VSS sg13_hv_nmos w=0.5u l=1u
-xhysteresisoff HGATE X VSS VSS sg13_hv_nmos w=0.5u l=1u
+* One unit of the mirror, its gate on RMIRROR, halves K while tripped, n UT ln 2 of hysteresis on
+* VF - VR. Its source LEG goes to VSS through a switch driven by B, so the leg is on only while B is
+* high, from the trip until VF has fallen back by the hysteresis, and not through the stretch. No
+* gate is switched, so RMIRROR is never shorted and no gate floats. While B is low, LEG rises until
+* the leg carries only the switch's leakage. In power-down both devices are off and LEG rests where
+* their leakages meet. The 1/10 switch is a finger of the mirror row.
+xhysteresis A RMIRROR LEG VSS sg13_hv_nmos w=1u l=10u
+xhysteresisswitch LEG B VSS VSS sg13_hv_nmos w=1u l=10u
 
 * idle clamps for power-down
 * 0.5/1 switches clear these nodes in microseconds, and carry nothing while armed.

@@ -101,7 +101,7 @@ were made.
 |---|---|---|
 | bobra_detector | 60.3 x 64.2 | Cc from PIE to VF, 4.4 to 5.7 pF |
 | bobra_diode_array | 50.1 x 60.6 | sink current of one cell, 4.5 to 6.5 pA, and the ratio of the range selections, 9.5 to 10.5 |
-| bobra_threshold | 172.8 x 54.0 | trip offset VF - VR, 70 to 150 mV |
+| bobra_threshold | 172.8 x 55.2 | trip offset VF - VR, 70 to 150 mV |
 
 ## Results
 

@@ -144,7 +144,7 @@ tests/faults/header_always_on.patch drops the header's gate strap onto its drain
 
 ![bobra_threshold layout](bobra_threshold.png)
 
-bobra_threshold, 172.80 x 54.02 um (9335 um2), plotted by doc/layout/plot_layout.py with
+bobra_threshold, 172.80 x 55.22 um (9542 um2), plotted by doc/layout/plot_layout.py with
 `$PYTHON_EXE doc/layout/plot_layout.py bobra_threshold` from the GDS that `make layout` writes.
 
 The trip pair lies along the top. The trip and replica devices (12 fingers of 12/2 um each) share
@@ -155,7 +155,11 @@ matching bus along the lower gate contacts of the replica fingers, so the two ga
 length and mirror each other about the pair. Three Metal3 lines across the middle of the fingers
 collect the DTRIP and DREPLICA drains and the VDD sources. The kick capacitor (cap_cmim, 11.5 x 11.5
 um) sits right of the pair with VF on its top plate (TopMetal1), reached by a via stack at the right
-end of the VF bus. KICK leaves the bottom plate on a Metal4 trunk.
+end of the VF bus. KICK leaves the bottom plate on a Metal4 trunk. The replica kick capacitor, the
+same cell with VR on its top plate, sits 18 um further right at the same height, so that VR sees the
+same 0.2 pF as VF. The VR bus runs on to its via stack, and VR climbs on TopMetal1 to the height of
+the VF strap. Its stack lies 0.5 um further from the bottom plate than the VF stack, for the
+TopMetal1 spacing. KICKREPLICA leaves the bottom plate on a Metal4 line as KICK does.
 
 Below the pair are four rows of devices, each facing a channel of Metal3 tracks, one track for each
 net. Every terminal off the supplies drops on Metal2 to its track, and a Metal4 trunk in the column
@@ -167,10 +171,14 @@ X sit where the two parts meet, so X stays short. The bias hold lies in the wake
 um capacitor and the 0.5/20 um pull-up of HOLDB start the pMOS part, its pull-ups on Z and X sit
 beside the other devices on those nodes, and its nMOS devices follow the output inverter in the nMOS
 part. HOLD and HOLDB have tracks in the lower channel alone. The kick restore device sits beside the
-kick diode at the right end. In the replica mirror row the ten fingers of the mirror input, the load
-and the hysteresis unit (all 1/10 um) share one diffusion, with a dummy on VSS at each end. The load
-and the hysteresis unit share their drain on A, half a finger pair right of the row's centre. The
-bias input (10 fingers of 1/10 um) starts the bias row.
+kick diode at the right end, followed by the dummy pull device of the replica kick. The restore and
+diode replicas end the bias row, so KICKREPLICA has a track in each half of channel 2, and its Metal4
+line from the capacitor drops onto both. In the replica mirror row the ten fingers of the mirror
+input, the load, the hysteresis unit and its switch (all 1/10 um) share one diffusion, with a dummy
+on VSS at each end. The load and the hysteresis unit share their drain on A, and the unit and its
+switch share LEG, which needs no track. Six input fingers lie left of the load and four right of
+the switch. The switch's gate reaches B in the upper half of channel 1. The bias input (10 fingers
+of 1/10 um) starts the bias row.
 
 Each n-well has a VDD tie rail along its edge, and the pair's well also has a tie strip at each end
 of the pair. The two nMOS rows share one substrate tie rail between them, and the wake chain's nMOS
@@ -178,9 +186,12 @@ part has its own. A Metal2 strap on each side joins the rails, VDD on the left a
 right. VF and VR stay in the top band, where only the pair's drains and VDD run beside them, away
 from A, B, X, Y, Z, HOLD, HOLDB and WAKE_HV in the rows and channels below. Magic finds less than
 0.01 fF from VF to any of those nodes, and 0.12 fF from VR to A and 0.01 fF to B. In each channel
-PBIAS, IS and KICK lie between nets that stay still while the stage is armed (EN_HV, ENB_HV, HOLD
-and each other), or behind two empty tracks, so the nodes that switch couple little onto them. HOLD
-moves only at power-on and after a dip, and couples 8.9 fF onto PBIAS.
+PBIAS, IS, KICK and KICKREPLICA lie between nets that stay still while the stage is armed (EN_HV,
+ENB_HV, HOLD and each other), or behind empty tracks, so the nodes that switch couple little onto
+them. A VDD track from the VDD strap shields B from A in the lower channel and from ENB_HV in the
+upper half of channel 1, each as far as the longer of its neighbours. B couples 4.8 fF onto A, 2.0
+fF onto EN_HV and 0.7 fF onto ENB_HV. HOLD moves only at power-on and after a dip, and couples
+8.9 fF onto PBIAS.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -208,14 +219,16 @@ Magic extracts this wiring capacitance on the gate nets and the drains of the pa
 
 | Net | Total (fF) | To VSS (fF) | To VDD (fF) |
 |---|---|---|---|
-| VF | 59.7 | 4.82 | 41.5 |
-| VR | 55.3 | 1.88 | 40.6 |
-| DTRIP | 29.3 | 1.75 | 11.1 |
-| DREPLICA | 29.4 | 1.22 | 10.8 |
+| VF | 60.1 | 4.60 | 41.4 |
+| VR | 61.6 | 3.38 | 42.9 |
+| DTRIP | 29.5 | 1.76 | 11.2 |
+| DREPLICA | 29.6 | 1.23 | 10.9 |
+| KICK | 26.7 | 7.88 | 2.18 |
+| KICKREPLICA | 28.8 | 9.37 | 2.06 |
 
-VF carries 4.4 fF more than VR, and 2.3 fF couples VF to VR. The channel carried an estimate of
-10 fF on each of them for this block. X, the stretch node, carries 23.4 fF of wiring, HOLD 44.4 fF
-and HOLDB 29.8 fF. With the detector, the diode array and this stage extracted and the reference and
+VR carries 1.5 fF more than VF, and 3.1 fF couples VF to VR. Without the replica kick capacitor VF
+carried 4.4 fF more than VR. The channel carried an estimate of 10 fF on each of them for this
+block. X, the stretch node, carries 21.4 fF of wiring, HOLD 35.4 fF and HOLDB 29.0 fF. With the detector, the diode array and this stage extracted and the reference and
 level shifter as schematics, the channel at tt wakes on all six impacts of the impact bench, with a
 shortest WAKE pulse of 23.0 ms. On the power-on bench at tt it stays quiet through the supply's
 rise with EN high, the dip to 1.5 V and the 0.5 s after it, and wakes on the 2 V/s ramp that
