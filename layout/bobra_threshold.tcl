@@ -33,8 +33,8 @@ set pad_clearance 0.9
 # PBIAS, IS, KICK and KICKREPLICA lie between nets that stay still while armed, or behind empty
 # tracks (-), so that X, Y, B and A couple little onto them. A VDD track (+) shields B from A in the
 # lower half of channel 2, and B from ENB_HV in the upper half of channel 1, where the B track of
-# the hysteresis switch runs to the middle of the mirror row. EN_HV and ENB_HV switch at enable, and
-# 37 fF from them onto B, with EN_HV as the shield, lifted B by 1 V there and woke the host.
+# the hysteresis switch runs to the middle of the mirror row. EN_HV and ENB_HV make no shield for B,
+# because they switch at enable: 37 fF from them lifted B by 1 V there and woke the host.
 set order_channel2_low {WAKE_HV Z HOLDB Y X B + A RMIRROR EN_HV KICK ENB_HV KICKREPLICA HOLD PBIAS IS}
 set order_channel2_high {IS PBIAS KICKREPLICA - Y B}
 set order_channel1_low {A - RMIRROR}

@@ -17,3 +17,8 @@ power-down were also removed: the trip pair is cut at its drains, the segment no
 header node of the array are clamped to VSS, the start-up stack of the reference has its enable
 device on top, and the hysteresis leg switches its gate. Every mismatch sample of the threshold
 bench runs these phases.
+
+The hysteresis leg later got its switch at the source instead, so that it breaks before it makes and
+no gate floats. Its source node LEG now sits between two devices that are off in power-down. Every
+mismatch sample of the supply drop bench and the reruns of the stalled samples passed the power-down
+phase with it (Timestep too small at a trip, section Stalled samples after the hysteresis change).

@@ -21,3 +21,14 @@ The bench starts its ramp 0.2 s after time zero instead of 20 ms, so VR reaches 
 fallback's point first. The diode drop at ff reads 126.8 mV again, against 126.5 mV before the
 capacitor, and the trip offset did not move (112.79 mV with either start). signoff still notes the
 fallback at ff.
+
+## Stop at enable in the supply drop bench
+
+With the first layout of the change, in which EN_HV and ENB_HV ran beside B, mismatch sample 9 of
+the supply drop bench at slow stopped at enable with "Timestep too small" on the ESD diode at PIE
+(`signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10`, 2026-12-23). The
+sample's deck ran through with the threshold stage from before the change, with the replica
+capacitor taken out, and with an ideal 0.2 pF in its place. With the final layout, whose VDD
+tracks shield B (Wake at enable through the hysteresis switch's gate line), the same command ran
+all 30 samples through with no wake. Since the stop came and went with a change of wiring, it is
+taken for one more case of the stalls in Timestep too small at a trip, not as fixed.

@@ -163,3 +163,41 @@ diode at PIE this time. Since the pivot floor moved the stalls to other samples 
 them fewer, the options stay as CI ran them. The stall is not understood. In both cases looked at
 it comes where B is about to switch after a step of milliseconds, and every small change of options
 or circuit moves which run stops. It stands on signoff/pending as mismatch_stalled_samples.
+
+## Stalled samples after the hysteresis change
+
+After the replica kick capacitor went onto VR and the hysteresis leg got its switch at the source,
+the stalled sample runs of the record above were run again on 2026-12-23, one at a time. Each deck
+was built as signoff builds a sample's deck: the deck of `signoff sim signoff/bobra.toml threshold
+rail impact margin poweron --corner tt,slow,fast --samples 0` at the same corner, with the kit's
+mismatch libraries of that corner and `.option seed=N`. A deck built so for sample 9 of the supply
+drop bench at slow stopped at the same time as signoff's own run of that sample. Each ran as
+`ngspice -b run.sp` in its own folder.
+
+The threshold stage now has more devices, so for a given seed the mismatch of the stage's devices
+is not that of the record. The blocks that the channel places before it, the level shifter, the
+reference, both detectors and both diode arrays, draw as before.
+
+| Run | Sample | Outcome | Figures | CPU time |
+|---|---|---|---|---|
+| range ratio at tt | 23 | ran through | 0.961 and 9.65 V/s, ratio 10.04 | 165 s |
+| margin at slow | 2 | ran through | 0, 3, 0 and 3 wakes | 252 s |
+| margin at slow | 7 | ran through | 0, 3, 0 and 3 wakes | 208 s |
+| margin at slow | 8 | ran through | 0, 3, 0 and 3 wakes | 229 s |
+| margin at slow | 14 | stopped at 13.5261 s, "Timestep too small" on the lead node | none | 55 s |
+| ramps at slow | 21 | ran through | 0, 0 and 3 wakes | 118 s |
+| ramps at slow | 24 | ran through | 0, 0 and 3 wakes | 174 s |
+| ramps at slow | 12 | ran through | 0, 0 and 3 wakes | 130 s |
+
+Margin sample 14 stopped 88 ms into the second 1.67 V/s ramp, at its trip, as before. The record
+of the mismatch runs names only one of the two ramps samples at slow that stopped, sample 12, so
+the other was not run. The first try of sample 23, on the first layout of the change, woke at
+enable (Wake at enable through the hysteresis switch's gate line), and its figures above come from
+the final layout.
+
+In the record, margin samples 8 and 14 stopped at 11.65 and 11.62 s. The first 1.67 V/s ramp of the
+margin bench starts at 11.53 s, so those stops too came at the trip of a 1.67 V/s ramp, not in a
+0.6 V/s ramp.
+
+Seven of the eight runs went through, and one still stops at a trip. The change moved the stops as
+every other small change has, and the stall stays open as mismatch_stalled_samples.

@@ -206,16 +206,18 @@ fF onto EN_HV and 0.7 fF onto ENB_HV. HOLD moves only at power-on and after a di
 
 signoff/bobra_threshold.toml signs the block off on its own. Its row comes from
 benches/threshold_trip.sp, a transient with VR on a diode-connected 1/2 um pMOS carrying 5 pA,
-0.7 nA into IS, EN_HV at VDD and ENB_HV at VSS, and VF ramped upward from VR at 1 V/s. The figure
-is VF - VR where WAKE_HV, loaded with the input of the down-shifter, rises through VDD/2.
+0.7 nA into IS, EN_HV at VDD and ENB_HV at VSS, and VF ramped upward from VR at 1 V/s from 0.2 s.
+The figure is VF - VR where WAKE_HV, loaded with the input of the down-shifter, rises through VDD/2.
+The figures below come from `signoff run signoff/bobra_threshold.toml` and from `signoff sim
+signoff/bobra_threshold.toml threshold_trip --corner tt,slow,fast --schematic`, both on 2026-12-23.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Trip offset, extracted (mV), row 70 to 150 | 106.7 | 99.5 | 113.2 |
-| Trip offset, schematic (mV) | 104.3 | 96.7 | 105.8 |
-| Diode drop VDD - VR (mV) | 288.7 | 405.4 | 126.5 |
+| Trip offset, extracted (mV), row 70 to 150 | 106.7 | 99.4 | 113.0 |
+| Trip offset, schematic (mV) | 104.4 | 96.8 | 105.4 |
+| Diode drop VDD - VR (mV) | 288.7 | 405.4 | 126.8 |
 
-Magic extracts this wiring capacitance on the gate nets and the drains of the pair:
+Magic extracts this wiring capacitance on the gate nets, the drains of the pair and the kick nodes:
 
 | Net | Total (fF) | To VSS (fF) | To VDD (fF) |
 |---|---|---|---|
@@ -228,11 +230,13 @@ Magic extracts this wiring capacitance on the gate nets and the drains of the pa
 
 VR carries 1.5 fF more than VF, and 3.1 fF couples VF to VR. Without the replica kick capacitor VF
 carried 4.4 fF more than VR. The channel carried an estimate of 10 fF on each of them for this
-block. X, the stretch node, carries 21.4 fF of wiring, HOLD 35.4 fF and HOLDB 29.0 fF. With the detector, the diode array and this stage extracted and the reference and
-level shifter as schematics, the channel at tt wakes on all six impacts of the impact bench, with a
-shortest WAKE pulse of 23.0 ms. On the power-on bench at tt it stays quiet through the supply's
-rise with EN high, the dip to 1.5 V and the 0.5 s after it, and wakes on the 2 V/s ramp that
-follows.
+block. X, the stretch node, carries 21.4 fF of wiring, HOLD 35.4 fF and HOLDB 29.0 fF. With the
+detector, the diode array and this stage extracted and the reference and level shifter as
+schematics, the channel at tt wakes on all six impacts of the impact bench, with a shortest WAKE
+pulse of 24.9 ms. On the power-on bench at tt it stays quiet through the supply's rise with EN high,
+the dip to 1.5 V and the 0.5 s after it, and wakes on the 2 V/s ramp that follows (`signoff sim
+signoff/bobra.toml threshold rail impact margin poweron --corner tt,slow,fast --samples 0`,
+2026-12-23).
 
 The kit's KLayout deck finds no error and netgen matches the extraction to
 spice/bobra_threshold.spice. No planted fault covers this layout yet.
