@@ -32,8 +32,8 @@ xinven en enb vddl vss sg13g2_inv_1
 xinvrange range rangeb vddl vss sg13g2_inv_1
 
 * level shifter and bias, as in the channel
-xshift vdd vddl vss en range wake_hv en_hv enb_hv range_hv rangeb_hv wake bobra_level_shift
-xreference vdd vss en_hv enb_hv ipa is bobra_reference
+xshift vdd vddl vss en range wake_hv en_hv enb_hv range_hv rangeb_hv wake absent bobra_level_shift
+xreference vdd vss en_hv enb_hv ipa is absent bobra_reference
 
 * blocks on VF
 * Armed, the diode array has both select ports at VDD, so every pass switch is off and its VF

@@ -17,7 +17,7 @@ vrangeb rangeb_hv 0 {vdd}
 
 * the channel's blocks but the detectors and the level shifter
 * VR rests on its own array. VF follows VR by the offset below and is held at VDD at most.
-xreference vdd 0 en_hv enb_hv ipa is bobra_reference
+xreference vdd 0 en_hv enb_hv ipa is absent bobra_reference
 xarray vdd 0 vf ipa enb_hv range_hv rangeb_hv bobra_diode_array
 xarrayreplica vdd 0 vr ipa enb_hv range_hv rangeb_hv bobra_diode_array
 xthreshold vdd 0 vf vr is en_hv enb_hv wake_hv bobra_threshold
@@ -25,6 +25,9 @@ xthreshold vdd 0 vf vr is en_hv enb_hv wake_hv bobra_threshold
 * WAKE_HV load, the input of the down-shifter
 xwakep wakelowb wake_hv vddl vddl sg13_hv_pmos w=1u l=2u
 xwaken wakelowb wake_hv 0 0 sg13_hv_nmos w=0.5u l=2u
+
+* load of the reference's pull-up, the level shifter's VDDL-absent sense as VDDL holds it cleared
+xabsentclear absent vddl 0 0 sg13_hv_nmos w=2u l=1u
 
 * estimated wire loads of the reference and the level shifter, as in the channel
 xwireipa ipa 0 cparasitic c=20f
@@ -34,6 +37,7 @@ xwireenb enb_hv 0 cparasitic c=20f
 xwirewake wake_hv 0 cparasitic c=10f
 xwirerange range_hv 0 cparasitic c=20f
 xwirerangeb rangeb_hv 0 cparasitic c=20f
+xwireabsent absent 0 cparasitic c=20f
 
 * offset of VF over VR
 * Rest, diode steps of 20 mV upward, a ramp of 0.2 V/s through the trip, VF at VDD for the sink

@@ -3,10 +3,10 @@
 .subckt bobra_channel VDD VDDL VSS PIE EN RANGE WAKE
 
 * logic interface
-xshift VDD VDDL VSS EN RANGE WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV WAKE bobra_level_shift
+xshift VDD VDDL VSS EN RANGE WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV WAKE ABSENT bobra_level_shift
 
 * bias
-xreference VDD VSS EN_HV ENB_HV IPA IS bobra_reference
+xreference VDD VSS EN_HV ENB_HV IPA IS ABSENT bobra_reference
 
 * signal path on VF
 xdetector PIE VF VSS ENB_HV bobra_detector
@@ -24,6 +24,7 @@ xthreshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV bobra_threshold
 xwirereferenceipa IPA VSS cparasitic c=20f
 xwirereferenceis IS VSS cparasitic c=10f
 xwirereferenceen EN_HV VSS cparasitic c=20f
+xwirereferenceabsent ABSENT VSS cparasitic c=10f
 
 * estimated wire loads of bobra_level_shift
 xwireshiften EN_HV VSS cparasitic c=20f
@@ -31,5 +32,6 @@ xwireshiftenb ENB_HV VSS cparasitic c=20f
 xwireshiftwake WAKE_HV VSS cparasitic c=10f
 xwireshiftrange RANGE_HV VSS cparasitic c=20f
 xwireshiftrangeb RANGEB_HV VSS cparasitic c=20f
+xwireshiftabsent ABSENT VSS cparasitic c=10f
 
 .ends bobra_channel

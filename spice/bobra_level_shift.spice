@@ -1,6 +1,6 @@
 * BOBRA level shifter
 
-.subckt bobra_level_shift VDD VDDL VSS EN RANGE WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV WAKE
+.subckt bobra_level_shift VDD VDDL VSS EN RANGE WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV WAKE ABSENT
 
 * input inverters on VDDL
 * Core devices on the 1.2 V side only, where thick oxide would switch too slowly at 1.08 V.
@@ -10,11 +10,48 @@ xenn ENLOWB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xrangep RANGELOWB RANGE VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
 xrangen RANGELOWB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* VDDL-absent sense
+* With VDDL at 0 V both pull-downs of the EN up-shifter are off, so the latch has no state. ABSENT
+* is high while VDDL is absent and forces the up-shifters to power-down. The reference is off then,
+* so nothing can bias it: it sits on a 6/6 pMOS gate to VDD and follows about 0.7 of VDD's rise,
+* so its inverter turns on the keeper before VDD reaches 0.8 V, and the keeper holds it at VDD.
+* The 0.5/20 keeper gives about 3 uA at 3.6 V, far above any leakage on ABSENT and far below the
+* clearing device. Once VDDL is up, the 2/1 nMOS clears it. At ss, 0 C, 3.6 V it holds ABSENT at
+* 24 mV against the keeper fully on with VDDL at 1.08 V, and it starts to win at 0.82 V of VDDL.
+* While armed, a pull-up of about 30 pA from the reference catches VDDL falling, and the clearing
+* device carries that pull-up, the only current of the sense in either state.
+xabsentcap VDD ABSENT VDD VDD sg13_hv_pmos w=6u l=6u
+xabsentclear ABSENT VDDL VSS VSS sg13_hv_nmos w=2u l=1u
+xabsentkeep ABSENT ABSENTB VDD VDD sg13_hv_pmos w=0.5u l=20u
+
+* ABSENTB, ABSENT inverted
+* The 0.5/20 pull-up sets the switching level near the nMOS threshold, so the keeper takes over
+* early as the reference's pull-up lifts ABSENT, and it limits the crowbar current meanwhile to
+* a few hundred nanoamperes. The 2/2 nMOS gate to VSS holds ABSENTB low while VDD rises.
+xabsentinvp ABSENTB ABSENT VDD VDD sg13_hv_pmos w=0.5u l=20u
+xabsentinvn ABSENTB ABSENT VSS VSS sg13_hv_nmos w=1u l=1u
+xabsentbcap VSS ABSENTB VSS VSS sg13_hv_nmos w=2u l=2u
+
+* FORCE, ABSENTB inverted again
+* A force device on ABSENT itself started to pull EN_HV down against its load for about 1 ms,
+* while the reference's 30 pA lifted ABSENT through the switching level, and drew 1.2 uA at ff,
+* 70 C. FORCE moves only once ABSENTB has fallen, when the keeper has already taken over. Its 4/4
+* pMOS gate to VDD makes it follow VDD up with ABSENT. 0.5/1 switches need only drive one gate.
+xforcep FORCE ABSENTB VDD VDD sg13_hv_pmos w=0.5u l=1u
+xforcen FORCE ABSENTB VSS VSS sg13_hv_nmos w=0.5u l=1u
+xforcecap VDD FORCE VDD VDD sg13_hv_pmos w=4u l=4u
+
 * EN up-shifter
 * Pull-downs of 4/0.5 at 1.08 V gate drive overcome the 0.5/1 cross-coupled loads at 3.6 V.
 * Loads of 0.3/2 left EN_HV so weak that ngspice lost a slow-corner run at a trip.
-xenpull1 ENB_HV EN VSS VSS sg13_hv_nmos w=4u l=0.5u
+* The 4/0.5 series switch takes its gate from ABSENTB at full VDD, so it adds little to the drop of
+* the pull-down it follows, and while ABSENT is high ENB_HV cannot be pulled low. The 1/0.5 force
+* device pulls EN_HV low with VDD on its gate, and the load of ENB_HV then turns off the load of
+* EN_HV, so in either state of the sense no device fights another.
+xenpull1 ENB_HV EN ENPERMIT VSS sg13_hv_nmos w=4u l=0.5u
+xenpermit ENPERMIT ABSENTB VSS VSS sg13_hv_nmos w=4u l=0.5u
 xenpull2 EN_HV ENLOWB VSS VSS sg13_hv_nmos w=4u l=0.5u
+xenforce EN_HV FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
 xenload1 ENB_HV EN_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 xenload2 EN_HV ENB_HV VDD VDD sg13_hv_pmos w=0.5u l=1u
 
@@ -43,5 +80,14 @@ xwakep WAKELOWB WAKE_HV VDDL VDDL sg13_hv_pmos w=1u l=2u
 xwaken WAKELOWB WAKE_HV VSS VSS sg13_hv_nmos w=0.5u l=2u
 xwakeoutp WAKE WAKELOWB VDDL VDDL sg13_lv_pmos w=2u l=1u
 xwakeoutn WAKE WAKELOWB VSS VSS sg13_lv_nmos w=1u l=1u
+
+* WAKELOWB held to VDDL
+* WAKELOWB starts at VSS, and the hv pMOS lifts it only once VDDL passes its threshold, so while
+* VDDL rose the core inverter drove WAKE up, to 0.33 V at ss, 0 C. The 4/4 core pMOS has its gate
+* on VDDL and its well, source and drain on WAKELOWB, so a rising VDDL couples through 40 to 60 fF
+* below 0.6 V and 170 fF near 1.1 V, against some 30 fF from WAKELOWB to VSS, and WAKE stays
+* within 6 mV of VSS. With the gate on WAKELOWB and the well on VDDL it couples as well, but its
+* gate leaks up to 3 nA at ff, 70 C while WAKE is high, against 35 pA this way round.
+xwakecap WAKELOWB VDDL WAKELOWB WAKELOWB sg13_lv_pmos w=4u l=4u
 
 .ends bobra_level_shift

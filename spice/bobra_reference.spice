@@ -1,6 +1,6 @@
 * BOBRA current reference
 
-.subckt bobra_reference VDD VSS EN_HV ENB_HV IPA IS
+.subckt bobra_reference VDD VSS EN_HV ENB_HV IPA IS ABSENT
 
 * beta multiplier core, about 8 nA a branch at tt
 * 8/4 and 8 x 8/4 keep both devices in weak inversion, so I = n UT ln(8) / R. The pMOS mirror of
@@ -25,8 +25,9 @@ xres10 R9 VSS VSS rhigh w=0.5u l=220u
 * CTAT core, VGS / R, about 26 nA in the resistor at tt
 * The PTAT current of the beta multiplier rises 0.55 percent a kelvin, as UT rises and rhigh falls.
 * The weak-inversion VGS of xctat1 falls faster than rhigh, so this current falls about 0.23 percent
-* a kelvin. A quarter PTAT and three quarters CTAT hold the threshold within 1.5 percent over 0 to
-* 70 C, because the rest of the channel adds a small PTAT share of its own.
+* a kelvin. A quarter PTAT and three quarters CTAT, with the small PTAT share that the rest of the
+* channel adds, keep the low-range threshold at tt within about 2 percent over 0 to 70 C. Two sets
+* of runs at tt at 0, 27 and 70 C gave 1.8 and 2.1 percent from the highest to the lowest value.
 * xctat2 follows CY and puts VGS of xctat1 across the resistor. The 1:15 pMOS mirror feeds xctat1
 * with a fifteenth of the resistor current, about 1.7 nA, which keeps its VGS low and its TC steep.
 * The loop gain is n UT / VGS, about 0.1, so the loop is stable once started.
@@ -72,6 +73,12 @@ xoutctat IPA CP VDD VDD sg13_hv_pmos w=1.65u l=8u
 * stage bias IS, about 0.7 nA
 * CTAT alone, since the stage's trip ratio does not follow IS.
 xoutis IS CP VDD VDD sg13_hv_pmos w=1u l=8u
+
+* pull-up of the level shifter's VDDL-absent sense, about 30 pA
+* It only has to lift ABSENT over a few milliseconds once VDDL falls while armed, and it flows
+* into the sense's clearing device for as long as VDDL is up, so it is kept small. 0.5/100 is a
+* fiftieth of a 2/8 unit. It is off in power-down with the rest of the reference.
+xoutabsent ABSENT CP VDD VDD sg13_hv_pmos w=0.5u l=100u
 
 * power-down clamps
 * 0.5/1 switches pull the gates to the rails in microseconds and carry nothing while armed.

@@ -63,6 +63,36 @@ Misses at the crossings:
 
 The range ratio at ff transistors with wcs passives, 8.27 on the first cut, is now 9.75.
 
+## Power sequencing crossing
+
+The crossing slow_high_supply in corners/crossings.toml puts the up-shifters' least drive, ss
+gates at 0 C with VDDL at 1.08 V, against the most VDD on their loads and on the keeper of the
+VDDL-absent sense. Its VDDL is the lowest of the logic rail, not the one that goes with 3.6 V.
+`make crossings` does not run it. The runs were `signoff sim corners/crossings.toml sequence
+--corner slow_high_supply --samples 0` and the same for the startup bench, on 2026-12-23, with
+the detector, diode array and threshold stage extracted and the reference and level shifter as
+schematics.
+
+| Crossing | Process | VDD (V) | VDDL (V) | Temp (C) | Passives |
+|---|---|---|---|---|---|
+| slow_high_supply | ss | 3.6 | 1.08 | 0 | wcs |
+
+| Figure | Row | slow_high_supply |
+|---|---|---|
+| VDD current 20 to 45 ms after VDD rises alone (nA) | at most 10 | 0.00043 |
+| EN_HV, ENB_HV with VDDL absent (V) | | 0.0, 3.6 |
+| Wakes while VDDL returns and at enable | 0 | 0 |
+| Wakes of the 2 V/s ramp after them | exactly 1 | 1 |
+| Peak of WAKE while VDDL rises (V) | at most 0.3 | 0.0050 |
+| Wakes from a 20 ms loss of VDDL while armed to the next ramp | 0 | 0 |
+| Wakes of the 2 V/s ramp after it | exactly 1 | 1 |
+| EN_HV low after VDDL starts to fall (ms) | | 5.6 |
+| Enable to armed (ms) | at most 2 | 0.77 |
+| Reference current at enable (percent) | at most 1 | 0.00 |
+
+Every row is met. The ramp after VDDL returns wakes only once the sense has been cleared, so it
+shows that the clearing nMOS, with 1.08 V on its gate, wins against the keeper at 3.6 V.
+
 ## Mismatch
 
 `make mismatch` runs the range ratio with 100 samples at tt, and the ramps and margin benches with
