@@ -61,3 +61,34 @@ printed the time of EN_HV's fall, on the level shifter and reference of the prev
 a copy of that commit. Before the fix nothing could pull EN_HV low while VDDL was absent, so the
 macro stayed armed through a loss of VDDL and those rows passed. After the fix the macro is
 powered down about 5 ms after VDDL starts to fall, until VDDL returns with EN high.
+
+The other benches that include the level shifter or the reference met every row after the fix,
+in `signoff sim signoff/bobra.toml BENCH --corner CORNER --samples 0` runs of 2026-12-23.
+
+| Bench | Figures, tt | Slow | Fast |
+|---|---|---|---|
+| poweron: quiet_wakes, ramp_wakes | 0, 1 | 0, 1 | 0, 1 |
+| startup: armed_ms, initial_pct | 0.55, 0.00 | 0.80, 0.00 | 0.51, 0.17 |
+| supply: powerdown_na, armed_na | 0.0052, 41.59 | 0.00017, 34.34 | 0.27, 53.65 |
+| ramps: enable_wakes, slow_wakes, fast_wakes | 0, 0, 3 | not run | not run |
+| channel: right | 4 | not run | not run |
+| model: threshold_error_pct | 1.06 | not run | not run |
+| leakage: vf_pct of states 0 to 3 | not run | not run | 0.35, 0.29, 0.22, 5.1e-8 |
+
+At slow the armed current rose by 38 pA against the previous commit, most of it the sense's
+pull-up. The model's error at tt moved from 0.70 percent, which the same command gave on the
+previous commit, to 1.06 percent, as its fitted range ratio moved by 0.4 percent and its unit
+current by 0.05 percent.
+
+The leakage states gave 0.35, 0.29, 0.22 and 5.1e-8 percent, against 0.41, 0.29 and 0.17 percent
+for states 0 to 2 on the previous commit (`--at state=N` runs of the same command on a copy of
+it). What moved is the threshold stage's share, either near zero or about 4 fA, the displacement
+current of its kick node still settling from the start of the run, as the note "Leakage bench too
+slow for CI" describes. In state 0 the operating point now converges by gmin stepping, where it
+fell back to ngspice's transient operating point before, and the share fell from 4.1 fA to zero.
+In state 2, which falls back in both, it rose from zero to 3.5 fA. The detector's and the array's
+shares did not move.
+
+At slow, `signoff sim` prints powerdown_current as not measured, because 0.00017 nA reads to it
+as a figure without its prefix. That row holds at tt alone, and the previous commit gave the same
+line at slow.
