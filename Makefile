@@ -80,8 +80,8 @@ bench:
 # other runs go on. make -j runs several at once.
 .PHONY: python-packages crossings mismatch tolerance FORCE
 SIM_CORES ?= 2
-CROSSING_CORNERS ?= slow fast_low_supply fast_slow_passives slow_fast_passives fast_cold typical_cold typical_hot
-CROSSING_BENCHES ?= startup threshold rail impact
+CROSSING_CORNERS ?= slow fast_low_supply fast_slow_passives slow_fast_passives fast_cold typical_cold typical_hot slow_high_supply
+CROSSING_BENCHES ?= startup sequence threshold rail impact
 CROSSING_LOGS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings_$(bench)_$(corner).log))
 MISMATCH_RUNS ?= threshold_tt ramps_slow ramps_fast margin_slow margin_fast
 RATIO_SAMPLES ?= 100
@@ -99,8 +99,8 @@ simulate = @mkdir -p build; echo "signoff sim $(1) $(2) --corner $(3) --samples 
   echo "signoff sim exit $$?" >> build/$(6).log; grep -E '^row ' build/$(6).log || true
 
 # each block's shortest bench at the crossings of the specification's ranges
-# startup for the reference and level shifter, threshold for the detector, array and stage, rail
-# and impact for the stage
+# startup for the reference and level shifter, sequence for the level shifter, threshold for the
+# detector, array and stage, rail and impact for the stage
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) scripts/crossings_table.py corners/crossings.toml $(CROSSING_LOGS)
 

@@ -270,3 +270,75 @@ at 3.0 V, 70 C; enable on each range at slow and fast; a 1e5 V/s impact followed
 moves VF by 4 to 9 mV; a ramp near the threshold at fast; the kick's leakage onto A, 2.4 pA at ff,
 3.6 V, 70 C against a load near 100 pA; the supply dependence of the CTAT core, 0.15 percent
 between 3.0 and 3.6 V at ff.
+
+Review of the landed macro
+--------------------------
+
+The landed macro was read as a chip team reads a block before tape-out, by a reviewer who had no
+part in it, with one short simulation, and the plan for the work after the specification was read
+against the specification by a second reviewer. The first four cases below were answered in the
+circuit, the fifth by a planted fault and a row. The other findings of that review, on benches that
+cannot see their failure, on figures taken from one run, on the keep-out of the drawn top cell, on
+the power grid of an integration run and on the trim, are not answered in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - VDD rises in 1 ms with VDDL at 0 V, as it does when the 1.2 V rail comes from a regulator on
+       the 3.3 V rail. Both pull-downs of the EN up-shifter are off, EN_HV comes up high, ENB_HV
+       floats near 0.7 V, the reference never starts, and VDD draws 8,235 nA at tt and 803 nA at
+       slow against the 10 nA power-down row.
+     - high
+     - A VDDL-absent sense ABSENT in the level shifter sits on a pMOS gate to VDD, so it comes up
+       with VDD, and a keeper from its own inverter holds it. An hv nMOS with its gate on VDDL
+       clears it once VDDL is up, and a 30 pA pull-up from the reference sets it when VDDL falls
+       while armed. Through FORCE it pulls EN_HV low, and a series switch keeps ENB_HV from being
+       pulled low, so no device fights another.
+     - sequence bench at every corner (sequence_absent_current, sequence_return_quiet,
+       sequence_ramp, sequence_dropout_quiet, sequence_dropout_ramp), and the crossing
+       slow_high_supply (ss, 3.6 V, 0 C, VDDL 1.08 V) outside CI
+   * - 26
+     - VDDL rises while VDD is up. WAKELOWB starts at 0 V and only the thick-oxide pMOS of the
+       down-shifter lifts it, so the core inverter drives WAKE up, to 0.33 V at slow.
+     - medium
+     - WAKELOWB sits on a 4/4 core pMOS with its gate on VDDL, which couples the rise of VDDL into
+       it. WAKE then stays within 5 mV of VSS.
+     - sequence bench at every corner, the peak of WAKE while VDDL rises in 1 ms after VDD alone
+       and after a 20 ms loss (sequence_wake_peak)
+   * - 27
+     - The 0.2 pF kick capacitor loaded VF alone, so the supply-fall immunity, which rests on VF
+       matching VR, had an asymmetry built in, and the rail rows fell only 0.2 V without mismatch.
+     - medium
+     - VR has the same capacitor into a replica of the kick node, with a copy of the kick diode
+       and restore device and the gate of a dummy pull device, none of which acts on the stage.
+       In the threshold stage's extraction the wiring of VF and VR now differs by 1.5 fF.
+     - supply drop bench, a fall from 3.6 to 3.0 V in 10 ms on each range with 10 mismatch
+       samples at every corner (rail_drop_quiet)
+   * - 28
+     - The hysteresis leg closed its pass switch onto RMIRROR while the clamp on its gate was still
+       on, which shorted RMIRROR to VSS for a moment, and the gate then floated through the whole
+       stretch.
+     - low
+     - The leg's gate is tied to RMIRROR and its source goes to VSS through a switch driven by B,
+       so no gate is switched and none floats. The leg is on from the trip until VF falls back by
+       the hysteresis.
+     - the trip offset row of the threshold stage's own configuration, the threshold, impact and
+       margin benches at every corner, and reruns of the stalled mismatch samples
+       (mismatch_stalled_samples on the pending list)
+   * - 29
+     - No planted circuit fault moved a figure of the model. The fault model_range_inverted edits
+       the model, and the agreement row cannot see a slip in a block, because the model takes its
+       parameters from the same blocks.
+     - high
+     - A row holds the model's own low-range threshold at tt to the specification's 0.7 to
+       1.3 V/s, and the planted fault reference_output_length draws the CTAT output unit of IPA
+       4 um long instead of 8 um. In a patched copy at tt the model's threshold rose to 1.706 V/s
+       while it still agreed with the transistors within 0.4 percent.
+     - model bench at tt (model_low) with the fault reference_output_length

@@ -58,7 +58,7 @@ xkickdiodereplica KICKREPLICA KICKREPLICA VSS VSS sg13_hv_nmos w=1u l=4u
 xkickrestorereplica VSS VSS KICKREPLICA VSS sg13_hv_nmos w=1u l=4u
 xkickpullreplica VSS KICKREPLICA VSS VSS sg13_hv_nmos w=5u l=4u
 
-* replica floor, about 9 pA from PBIAS
+* replica floor, about 12 pA from PBIAS
 * When VDD falls faster than the sinks can follow, both VF and VR currents collapse and the load
 * mirror lags behind the replica. This small pull-up then holds A high, so only a live replica trips.
 xfloor A PBIAS VDD VDD sg13_hv_pmos w=1u l=100u

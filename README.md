@@ -31,8 +31,10 @@ A replica node VR has its own Cc, with its bottom plates on VSS, and its own dio
 same selection. The threshold stage compares VF with VR rather than with a fixed current, so a move
 of VDD, which VF and VR see alike, never wakes the host. The stage trips when the current of its
 trip device on VF falls below 1/K of the current of an equal device on VR, with K = 10 by the mirror
-ratio. A pull-up of about 9 pA on the stage output holds the stage idle whenever the replica
-current collapses, as it does when VDD falls faster than the sinks can follow.
+ratio. A pull-up of about 12 pA on the stage output holds the stage idle whenever the replica
+current collapses, as it does when VDD falls faster than the sinks can follow. VR carries a
+replica of the impact kick's capacitor and diode, described below, so that VF and VR see the same
+capacitance.
 
 An impact much faster than the node time constant holds VF above the trip level for only tens of
 microseconds, too short for the stage's picoampere load to move its output. A 0.2 pF capacitor
@@ -61,6 +63,15 @@ In power-down the reference carries no current, the diodes are cut from VDD, VF 
 at VSS, both range outputs are low and WAKE is held low. On enable VF and VR climb to rest from
 below together, where the stage is idle, so enabling never wakes the host.
 
+The macro is also powered down while VDDL is absent, whatever EN was. A sense node in the level
+shifter sits on a gate capacitor to VDD, so it comes up high with VDD, and a keeper holds it. While
+it is high it holds the EN up-shifter in power-down. A thick-oxide nMOS with its gate on VDDL
+clears it once VDDL is up, and a pull-up of about 30 pA from the reference sets it again when VDDL
+falls while armed, about 5 ms into the fall. The node between the two WAKE inverters sits on a
+gate capacitor to VDDL, so WAKE stays low while VDDL rises. You can therefore bring up VDD and
+VDDL in either order, and gate VDDL while VDD stays up. After VDDL returns, the macro arms again
+with EN high as it does after any enable.
+
 ## Macro ports
 
 | Port | Direction | Domain | Function |
@@ -82,11 +93,11 @@ extracted capacitance instead.
 
 | Block | Contents | Drawn |
 |---|---|---|
-| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT) and IS (0.73 nA, CTAT) | no |
+| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT), IS (0.73 nA, CTAT) and the pull-up of the VDDL-absent sense (about 30 pA) | no |
 | bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch | yes |
 | bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node, pass switches to VF for segments 1, 2 and 8, diode header, sink mirror input | yes |
-| bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis, replica floor, impact kick, bias hold, starved inverters, wake stretcher | yes |
-| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, down-shifter for WAKE | no |
+| bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis leg switched at its source, replica floor, impact kick and its replica on VR, bias hold, starved inverters, wake stretcher | yes |
+| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, VDDL-absent sense that holds them in power-down, down-shifter for WAKE held low while VDDL rises | no |
 
 ## Layout
 
@@ -216,6 +227,8 @@ rests 1 s.
 | impact | impacts of 1e3, 1e4 and 1e5 V/s that return as fast, on each range |
 | rail | a 0.2 V fall and rise of VDD in 10 ms on each range, with the patch still, at 0, 27 and 70 C |
 | poweron | VDD rising in 1 ms with EN high, a dip to 1.5 V for 1 ms while armed, then a 2 V/s ramp |
+| drop | a 0.6 V fall of VDD in 10 ms, 3.6 to 3.0 V at every corner, on each range, with the patch still and 10 mismatch samples |
+| sequence | VDD rising in 1 ms with VDDL absent, then VDDL, then EN and a 2 V/s ramp, then VDDL lost for 20 ms while armed and a 2 V/s ramp after it returns |
 | leakage | at the fast corner, the current onto VF from every block but the diodes and sinks against one cell's sink current, one run for each state: armed with VF at VDD - 0.1, 0.2 and 0.3 V, and in power-down |
 | cosim | the event counter in ngspice through d_cosim on the channel, after reset one 20 V/s ramp on the high range, then a 1e3 V/s impact on each range with RANGE changed between them |
 | detector_cc, diode_array_current, threshold_trip | the rows of the drawn blocks' own configurations |

@@ -68,7 +68,9 @@ The range ratio at ff transistors with wcs passives, 8.27 on the first cut, is n
 The crossing slow_high_supply in corners/crossings.toml puts the up-shifters' least drive, ss
 gates at 0 C with VDDL at 1.08 V, against the most VDD on their loads and on the keeper of the
 VDDL-absent sense. Its VDDL is the lowest of the logic rail, not the one that goes with 3.6 V.
-`make crossings` does not run it. The runs were `signoff sim corners/crossings.toml sequence
+`make crossings` now runs this crossing and the sequence bench at every crossing, but the table of
+the section Crossings comes from its run before they were added, and `make crossings` has not run
+since. The runs below were `signoff sim corners/crossings.toml sequence
 --corner slow_high_supply --samples 0` and the same for the startup bench, on 2026-12-23, with
 the detector, diode array and threshold stage extracted and the reference and level shifter as
 schematics.

@@ -93,6 +93,8 @@ because two blocks of the macro are not drawn.
 | H | `make noise`, recorded in Noise of VF against VR | 2026-12-22 | schematic |
 | I | `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0`, clock running throughout | 2026-12-22 | extracted core, counter in Verilator through d_cosim |
 | J | `signoff sim signoff/bobra.toml leakage --corner fast --at state=N`, one run for each of the four states | 2026-12-22 | extracted core |
+| K | `signoff sim signoff/bobra.toml sequence --corner CORNER --samples 0` | 2026-12-23 | extracted core |
+| L | `signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10` | 2026-12-23 | extracted core, 10 mismatch samples |
 
 Runs D and E are the two signoff runs of `make datasheet-data`. Only run A is a sign-off. The
 others run single benches. The limits are the specification's, and a row marked stretch gates
@@ -248,6 +250,32 @@ VR are within a few millivolts of rest, so allow 0.4 s after enable before you r
 threshold. Enabling did not raise WAKE in any run. Drive EN low to power the macro down. WAKE is
 then held low.
 
+### Power sequencing
+
+You can bring up VDD and VDDL in either order. While VDDL is absent the macro is powered down,
+whatever EN was, and draws the power-down current from VDD. A sense node in the level shifter
+comes up high with VDD and holds the EN up-shifter in power-down until VDDL is up. WAKE stays low
+while VDDL rises. If your chip gates its 1.2 V domain while VDD stays up, the macro powers down
+about 5 ms after VDDL starts to fall and arms again once VDDL returns with EN high, as after any
+enable, so allow 0.4 s again before you rely on the threshold.
+
+| Sequence figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| VDD current 20 to 45 ms after VDD rises in 1 ms with VDDL at 0 V (nA) | at most 10 | 0.0062 | 0.00023 | 0.25 | K |
+| Wakes while VDDL then rises in 1 ms with EN low, and after EN rises | 0 | 0 | 0 | 0 | K |
+| Wakes of a 2 V/s ramp after that | 1 | 1 | 1 | 1 | K |
+| Peak of WAKE while VDDL rises in 1 ms (V) | at most 0.3 | 0.00095 | 0.0048 | 0.00069 | K |
+| Wakes from a 20 ms loss of VDDL while armed until the next ramp | 0 | 0 | 0 | 0 | K |
+| Wakes of a 2 V/s ramp after VDDL returns | 1 | 1 | 1 | 1 | K |
+| EN_HV low after VDDL starts to fall (ms) | | 5.3 | 5.5 | 4.9 | K |
+| Wakes on a 0.6 V fall of VDD, 3.6 to 3.0 V in 10 ms, on each range, 10 mismatch samples | 0 | 0 | 0 | 0 | L |
+
+Run K is `signoff sim signoff/bobra.toml sequence --corner CORNER --samples 0` and run L is
+`signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10`, both on 2026-12-23 on the
+extracted core. The crossing of ss gates at 0 C with VDD at 3.6 V and VDDL at 1.08 V, where the
+clearing device has the least drive against the keeper, met every row of the sequence bench too
+(Corners, crossings and mismatch, section Power sequencing crossing).
+
 ### Reading the event counter
 
 rtl/bobra_counter.sv counts the impacts that WAKE reports, one count for each range, on a 1 kHz
@@ -283,7 +311,7 @@ in a section of its own, with the block's own sign-off figures.
 |---|---|
 | bobra_detector | 60.3 x 64.2 |
 | bobra_diode_array | 50.4 x 60.6 |
-| bobra_threshold | 172.8 x 54.0 |
+| bobra_threshold | 172.8 x 55.2 |
 
 ![bobra_detector layout](layout/bobra_detector.png)
 
@@ -307,7 +335,7 @@ nothing, missed at two crossings outside CI.
 
 | Item | Limit | Best figure | State |
 |---|---|---|---|
-| Mismatch runs of `make mismatch` | every sample meets its rows | every sample that ran met them, range ratio 8.94 to 11.06 over 99 samples at tt | 5 of 220 sample runs stopped with "Timestep too small" and gave no figure |
+| Mismatch runs of `make mismatch` | every sample meets its rows | every sample that ran met them, range ratio 8.94 to 11.06 over 99 samples at tt | 5 of 220 sample runs stopped with "Timestep too small" and gave no figure. Run again one at a time on 2026-12-23 after the hysteresis change, range ratio sample 23 at tt and margin samples 2, 7 and 8 and ramps samples 12, 21 and 24 at slow ran through, margin sample 14 at slow still stops, and the second stopped ramps sample, which the record does not name, was not run again |
 | Low-range threshold at the crossings, stretch | 0.7 to 1.4 V/s | 0.694 and 1.558 V/s | missed at ff with wcs passives and at ss with bcs passives |
 
 The mismatch and tolerance figures are in Corners, crossings and mismatch, sections Mismatch and
