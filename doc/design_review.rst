@@ -308,8 +308,8 @@ the power grid of an integration run and on the trim, are not answered in this t
      - VDDL rises while VDD is up. WAKELOWB starts at 0 V and only the thick-oxide pMOS of the
        down-shifter lifts it, so the core inverter drives WAKE up, to 0.33 V at slow.
      - medium
-     - WAKELOWB sits on a 4/4 core pMOS with its gate on VDDL, which couples the rise of VDDL into
-       it. WAKE then stays within 5 mV of VSS.
+     - WAKELOWB sits on an 8/8 thick-oxide pMOS with its gate on VDDL, which couples the rise of
+       VDDL into it. WAKE then stays within 5 mV of VSS.
      - sequence bench at every corner, the peak of WAKE while VDDL rises in 1 ms after VDD alone
        and after a 20 ms loss (sequence_wake_peak)
    * - 27

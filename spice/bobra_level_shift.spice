@@ -83,11 +83,11 @@ xwakeoutn WAKE WAKELOWB VSS VSS sg13_lv_nmos w=1u l=1u
 
 * WAKELOWB held to VDDL
 * WAKELOWB starts at VSS, and the hv pMOS lifts it only once VDDL passes its threshold, so while
-* VDDL rose the core inverter drove WAKE up, to 0.33 V at ss, 0 C. The 4/4 core pMOS has its gate
-* on VDDL and its well, source and drain on WAKELOWB, so a rising VDDL couples through 40 to 60 fF
-* below 0.6 V and 170 fF near 1.1 V, against some 30 fF from WAKELOWB to VSS, and WAKE stays
-* within 6 mV of VSS. With the gate on WAKELOWB and the well on VDDL it couples as well, but its
-* gate leaks up to 3 nA at ff, 70 C while WAKE is high, against 35 pA this way round.
-xwakecap WAKELOWB VDDL WAKELOWB WAKELOWB sg13_lv_pmos w=4u l=4u
+* VDDL rose the core inverter drove WAKE up, to 0.33 V at ss, 0 C. The 8/8 hv pMOS has its gate on
+* VDDL and its well, source and drain on WAKELOWB, so while VDDL rises above WAKELOWB its channel
+* is in accumulation and couples the rise into WAKELOWB, and WAKE stays low. A 4/4 core pMOS in the
+* same place held WAKE as well, but ngspice stopped with timestep too small on WAKELOWB at the fall
+* of WAKE after a wake at the slow corner. Thick oxide also leaks nothing through the gate.
+xwakecap WAKELOWB VDDL WAKELOWB WAKELOWB sg13_hv_pmos w=8u l=8u
 
 .ends bobra_level_shift

@@ -92,3 +92,18 @@ shares did not move.
 At slow, `signoff sim` prints powerdown_current as not measured, because 0.00017 nA reads to it
 as a figure without its prefix. That row holds at tt alone, and the previous commit gave the same
 line at slow.
+
+## Stall on WAKELOWB
+
+The first gate capacitor on WAKELOWB was a 4/4 core pMOS with its gate on VDDL. In the clean-clone
+CI run of 2026-12-23 the channel bench at slow stopped with "Timestep too small" at 8.144 s,
+"trouble with node xchan.xshift.wakelowb", where WAKE falls at the end of the stretch after the
+20 V/s impact. The same deck, run by itself, stopped at the same time. With the capacitor left out
+it ran through, and so it did with an 8/8 hv pMOS in the same place or with a 10 x 10 um cap_cmim
+from VDDL to WAKELOWB, each giving right = 4 (ngspice on the copied deck, 59 to 94 s of CPU).
+
+The 8/8 hv pMOS, gate on VDDL and well, source and drain on WAKELOWB, stands. Its channel is in
+accumulation while VDDL rises above WAKELOWB, and its thick oxide leaks nothing through the gate.
+`signoff sim signoff/bobra.toml sequence channel --corner tt,slow,fast --samples 0` on
+2026-12-23 then met every row: the peak of WAKE while VDDL rises was 0.92, 4.5 and 0.56 mV at tt,
+slow and fast, and the channel gave right = 4 at each corner.
