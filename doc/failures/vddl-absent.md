@@ -38,7 +38,7 @@ Two attempts, the second of which stands.
 The sense forces the latch into power-down, and the RANGE up-shifter follows ENB_HV. While armed, a
 pull-up of about 30 pA from the reference lifts ABSENT once VDDL falls, so the macro also powers
 down when VDDL is lost with VDD up. It is off in power-down, where the keeper holds ABSENT.
-WAKELOWB sits on a core pMOS gate capacitor to VDDL, with the gate on VDDL, so it rises with VDDL
+WAKELOWB sits on a pMOS gate capacitor to VDDL, with the gate on VDDL, so it rises with VDDL
 and the core inverter holds WAKE low.
 
 The sequence bench covers both faults at every corner.
@@ -54,7 +54,8 @@ The sequence bench covers both faults at every corner.
 | Wakes of the 2 V/s ramp after it | 1 | 1 | 1 | 1 | 1 | exactly 1 |
 | EN_HV low after VDDL starts to fall (ms) | not printed | not printed | 5.3 | 5.5 | 4.9 | |
 
-The runs were `signoff sim signoff/bobra.toml sequence --corner CORNER --samples 0 --out
+The figures after the fix were taken with the first capacitor on WAKELOWB, a 4/4 core pMOS, which
+the section Stall on WAKELOWB replaces. The runs were `signoff sim signoff/bobra.toml sequence --corner CORNER --samples 0 --out
 build/sim_sequence_CORNER` on 2026-12-23, on the drawn core with the level shifter and the
 reference as schematics. The runs before the fix took the same rows and the bench before it
 printed the time of EN_HV's fall, on the level shifter and reference of the previous commit, from
