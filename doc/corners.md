@@ -94,6 +94,13 @@ schematics.
 
 Every row is met. The ramp after VDDL returns wakes only once the sense has been cleared, so it
 shows that the clearing nMOS, with 1.08 V on its gate, wins against the keeper at 3.6 V.
+These runs had a 4/4 core pMOS as the gate capacitor on WAKELOWB. An 8/8 thick-oxide pMOS replaced
+it after a stall at the slow corner (Macro half-armed while VDDL is absent, section Stall on
+WAKELOWB). The sequence bench at the crossing was run again with it (`signoff sim
+corners/crossings.toml sequence --corner slow_high_supply --samples 0`, 2026-12-23) and met every
+row: 0.00040 nA with VDDL absent, a WAKE peak of 4.3 mV, 0 and 1 wakes in both cases, and EN_HV low
+5.3 ms after VDDL starts to fall. The startup bench was not run again, since the capacitor sits on
+the WAKE path, which that bench does not judge.
 
 ## Mismatch
 

@@ -93,7 +93,7 @@ because two blocks of the macro are not drawn.
 | H | `make noise`, recorded in Noise of VF against VR | 2026-12-22 | schematic |
 | I | `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0`, clock running throughout | 2026-12-22 | extracted core, counter in Verilator through d_cosim |
 | J | `signoff sim signoff/bobra.toml leakage --corner fast --at state=N`, one run for each of the four states | 2026-12-22 | extracted core |
-| K | `signoff sim signoff/bobra.toml sequence --corner CORNER --samples 0` | 2026-12-23 | extracted core |
+| K | `signoff sim signoff/bobra.toml sequence channel --corner tt,slow,fast --samples 0`, with the 8/8 thick-oxide capacitor on WAKELOWB | 2026-12-23 | extracted core |
 | L | `signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10` | 2026-12-23 | extracted core, 10 mismatch samples |
 
 Runs D and E are the two signoff runs of `make datasheet-data`. Only run A is a sign-off. The
@@ -261,16 +261,16 @@ enable, so allow 0.4 s again before you rely on the threshold.
 
 | Sequence figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| VDD current 20 to 45 ms after VDD rises in 1 ms with VDDL at 0 V (nA) | at most 10 | 0.0062 | 0.00023 | 0.25 | K |
+| VDD current 20 to 45 ms after VDD rises in 1 ms with VDDL at 0 V (nA) | at most 10 | 0.0060 | 0.00022 | 0.25 | K |
 | Wakes while VDDL then rises in 1 ms with EN low, and after EN rises | 0 | 0 | 0 | 0 | K |
 | Wakes of a 2 V/s ramp after that | 1 | 1 | 1 | 1 | K |
-| Peak of WAKE while VDDL rises in 1 ms (V) | at most 0.3 | 0.00095 | 0.0048 | 0.00069 | K |
+| Peak of WAKE while VDDL rises in 1 ms (V) | at most 0.3 | 0.00092 | 0.0045 | 0.00056 | K |
 | Wakes from a 20 ms loss of VDDL while armed until the next ramp | 0 | 0 | 0 | 0 | K |
 | Wakes of a 2 V/s ramp after VDDL returns | 1 | 1 | 1 | 1 | K |
-| EN_HV low after VDDL starts to fall (ms) | | 5.3 | 5.5 | 4.9 | K |
+| EN_HV low after VDDL starts to fall (ms) | | 5.1 | 5.5 | 4.7 | K |
 | Wakes on a 0.6 V fall of VDD, 3.6 to 3.0 V in 10 ms, on each range, 10 mismatch samples | 0 | 0 | 0 | 0 | L |
 
-Run K is `signoff sim signoff/bobra.toml sequence --corner CORNER --samples 0` and run L is
+Run K is `signoff sim signoff/bobra.toml sequence channel --corner tt,slow,fast --samples 0` and run L is
 `signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10`, both on 2026-12-23 on the
 extracted core. The crossing of ss gates at 0 C with VDD at 3.6 V and VDDL at 1.08 V, where the
 clearing device has the least drive against the keeper, met every row of the sequence bench too
