@@ -117,8 +117,10 @@ were made.
 
 ## Results
 
-The figures come from the last clean-clone run of .ci/run, on 2026-12-22, in which every
-configuration under signoff/ ended with SIGNOFF PASS. The
+The figures come from a clean-clone run of .ci/run on commit 547e6c4, on 2026-12-23, in which
+every configuration under signoff/ ended with SIGNOFF PASS. In that run the supply drop row ran its
+10 mismatch samples at tt alone, and its figures at slow and fast come from `signoff sim
+signoff/bobra.toml drop` on the same day, which runs the row's 10 samples at each corner. The
 detector, the diode array and the threshold stage are simulated from their extracted layouts, and
 the reference and the level shifter from their schematics with estimated wire loads, so signoff
 labels every row "on the schematic". The range ratio gives the least and greatest of 10 mismatch
@@ -127,26 +129,32 @@ capacitors at their worst, and ff at 3.6 V and 70 C at their best.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.985 | 0.752 | 1.388 |
-| High-range threshold, plain run (V/s) | | 9.70 | 7.41 | 13.66 |
-| Range ratio, 10 samples | 8 to 12 | 9.16 to 10.48 | 9.02 to 10.53 | 9.33 to 10.38 |
-| Low-range threshold of the 10 samples (V/s) | | 0.896 to 1.068 | 0.675 to 0.818 | 1.263 to 1.494 |
-| Threshold spread, stretch (V/s) | 0.7 to 1.4 | 0.985 | 0.752 | 1.388 |
+| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.982 | 0.750 | 1.383 |
+| High-range threshold, plain run (V/s) | | 9.66 | 7.38 | 13.61 |
+| Range ratio, 10 samples | 8 to 12 | 9.29 to 10.79 | 9.24 to 10.84 | 9.47 to 10.69 |
+| Low-range threshold of the 10 samples (V/s) | | 0.871 to 1.045 | 0.661 to 0.801 | 1.254 to 1.447 |
+| Threshold spread, stretch (V/s) | 0.7 to 1.4 | 0.982 | 0.750 | 1.383 |
 | Wakes on enable, on three 0.5 V/s ramps, on three 2 V/s ramps | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 | 0, 0, 3 |
 | Wakes on three ramps each at 0.6, 1.67, 6 and 16.7 V/s | 0, 3, 0, 3 | 0, 3, 0, 3 | 0, 3, 0, 3 | 0, 3, 0, 3 |
 | Right decisions of four impacts over both ranges | 4 | 4 | 4 | 4 |
 | Enable to armed (ms) | at most 2 | 0.56 | 0.81 | 0.51 |
-| Reference current at enable (percent of final) | at most 1 | 0.00 | 0.00 | 0.16 |
+| Reference current at enable (percent of final) | at most 1 | 0.00 | 0.00 | 0.17 |
 | Armed current (nA) | at most 200 at tt | 41.6 | | |
-| Power-down current (nA) | at most 10 at tt | 0.0049 | | |
-| Power-down current at 70 C, stretch (nA) | at most 30 | 0.041 | 0.012 | 0.26 |
+| Power-down current (nA) | at most 10 at tt | 0.0052 | | |
+| Power-down current at 70 C, stretch (nA) | at most 30 | 0.043 | 0.013 | 0.27 |
 | Impacts of 1e3, 1e4 and 1e5 V/s that wake, of six | 6 | 6 | 6 | 6 |
-| Shortest WAKE pulse of an impact (ms) | at least 5 | 23.0 | 20.9 | 26.8 |
+| Shortest WAKE pulse of an impact (ms) | at least 5 | 24.9 | 22.6 | 29.2 |
 | VDD falls and rises of 0.2 V that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 |
+| Wakes on a 0.6 V fall of VDD, 3.6 to 3.0 V, 10 samples | 0 | 0 | 0 | 0 |
 | Wakes at power-on with EN high and after a dip to 1.5 V | 0 | 0 | 0 | 0 |
 | Wakes on a 2 V/s ramp after them | 1 | 1 | 1 | 1 |
-| Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only) | at most 1 | | | 0.41, 0.29, 0.17, 5e-8 |
-| Model threshold against the transistors' (percent) | -15 to 15 | 0.70 | 2.12 | -3.44 |
+| VDD current with VDDL absent (nA) | at most 10 | 0.0060 | 0.00022 | 0.25 |
+| Wakes while VDDL returns and at enable, then of a 2 V/s ramp | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| Wakes after a 20 ms loss of VDDL while armed, then of a 2 V/s ramp | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| Peak of WAKE while VDDL rises in 1 ms (mV) | at most 300 | 0.92 | 4.5 | 0.56 |
+| Leakage onto VF, percent of one cell, VF at VDD - 0.1, 0.2, 0.3 V and power-down (ff only) | at most 1 | | | 0.35, 0.29, 0.22, 5e-8 |
+| Model threshold against the transistors' (percent) | -15 to 15 | 2.12 | 2.84 | -2.42 |
+| Model's own low-range threshold (V/s) | 0.7 to 1.3 at tt | 1.002 | | |
 | Counts of d_cosim: high range after one 20 V/s impact, each 1e3 V/s impact on its own range, changes on the wrong range | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 | 1; 1, 1; 0 |
 | Counter testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Flow: route violations, setup and hold slack in ns at the slow and fast library corners | 0, at least 0 | 0, 799999.1, 0.125 | | |
@@ -184,7 +192,8 @@ configuration in signoff/:
 
     make test
 
-On 8 cores `make test` took 1,705 s in the last clean-clone run of .ci/run (doc/cpu-time.md).
+On 8 cores `make test` took 1,717 s in the clean-clone run of .ci/run on commit 547e6c4, with
+10,063 s of CPU time (doc/cpu-time.md).
 
 | Target | What it does |
 |---|---|

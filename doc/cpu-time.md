@@ -89,3 +89,24 @@ patch form as a parameter and nothing else running, took 1,703 s from start to e
 configuration ended with SIGNOFF PASS. The run on commit cca1512, which only adds the
 print of signoff/pending at the end of `make signoff`, took 1,708 s, 1,705 s of it in `make test`
 (1,286 s rows, 360 s faults), again with SIGNOFF PASS for every configuration.
+
+## Runs with power sequencing
+
+Two clean-clone runs of .ci/run were made on 2026-12-23, each under the shell's `time`, which
+counts the CPU time of every process that the run waited for, ngspice included. Both ran on 8
+cores with nothing else running for most of their length.
+
+| Commit | Wall time | CPU time, user plus system | make test | Rows | Faults | Verdict |
+|---|---|---|---|---|---|---|
+| 1e0fdac | 1,795 s | 10,675 s | | 1,375 s | 362 s | SIGNOFF FAIL, the channel bench at slow stopped with "Timestep too small" at 8.1 s |
+| 547e6c4 | 1,721 s | 10,063 s | 1,717 s | 1,270 s | 387 s | SIGNOFF PASS for every configuration |
+
+The first run lost its channel run at slow about 1 minute in, so its CPU time holds less of that
+bench than a run that passes. The CPU time stays under 12,000 s. On a machine of 2 cores the
+simulations, which are nearly all of that time, would take about 10,063 / 2 = 5,030 s, or 84
+minutes, inside CI's 120 minutes but far over the 30-minute aim.
+
+The supply drop bench runs in about 10 s of wall time a sample (`signoff sim signoff/bobra.toml
+drop --corner tt,slow,fast --samples 10`, 2026-12-23). After commit 547e6c4 its row runs its 10
+samples at slow and fast as well as at tt, which adds 20 such runs. The sequence bench took 2 to
+3 minutes of wall time a corner in single runs beside other simulations.

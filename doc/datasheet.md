@@ -25,11 +25,12 @@ wake the host.
 
 The sink bias is one quarter PTAT, from a beta multiplier on rhigh, and three quarters CTAT, from a
 second core that holds the weak-inversion VGS of an nMOS across rhigh. The two slopes cancel, so
-the low-range threshold stays within 0.9645 to 0.9850 V/s from 0 to 70 C at tt.
+the low-range threshold stays within 0.9645 to 0.9850 V/s from 0 to 70 C at tt in run D.
 
 An impact much faster than the node time constant holds VF above the trip level for only tens of
 microseconds. A 0.2 pF capacitor couples the slew of VF into a diode whose current is mirrored onto
-the stage output, so such an impact still trips the stage. A stretcher then holds WAKE high for
+the stage output, so such an impact still trips the stage. A copy of that capacitor and diode loads
+VR, so VF and VR see the same capacitance. A stretcher then holds WAKE high for
 12 to 50 ms over the corners and crossings, long enough for a 1 kHz counter. A bias hold keeps the
 stage idle while its bias is absent, at power-on with EN already high and after a dip of VDD.
 
@@ -83,7 +84,7 @@ because two blocks of the macro are not drawn.
 
 | Run | Command | Date | Netlist |
 |---|---|---|---|
-| A | `signoff run signoff/bobra.toml`, the clean-clone CI run that the Results section of BOBRA records | 2026-12-22 | extracted core |
+| A | `signoff run signoff/bobra.toml`, in the clean-clone CI run on commit 547e6c4 that the Results section of BOBRA records | 2026-12-23 | extracted core |
 | B | `signoff sim signoff/bobra.toml ramps --corner slow`, with 0.2 pF from PIE to VSS in the ramps bench | 2026-12-22 | extracted core |
 | C | `make datasheet-data`, which runs benches/datasheet_impact.sp in ngspice at tt | 2026-12-22 | extracted core, from `signoff extract signoff/bobra.toml` |
 | D | `signoff sim signoff/bobra.toml threshold --corner tt --at temp=0,27,70 --samples 0 --out build/datasheet_threshold` | 2026-12-22 | extracted core |
@@ -94,50 +95,51 @@ because two blocks of the macro are not drawn.
 | I | `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0`, clock running throughout | 2026-12-22 | extracted core, counter in Verilator through d_cosim |
 | J | `signoff sim signoff/bobra.toml leakage --corner fast --at state=N`, one run for each of the four states | 2026-12-22 | extracted core |
 | K | `signoff sim signoff/bobra.toml sequence channel --corner tt,slow,fast --samples 0`, with the 8/8 thick-oxide capacitor on WAKELOWB | 2026-12-23 | extracted core |
-| L | `signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10` | 2026-12-23 | extracted core, 10 mismatch samples |
+| L | `signoff sim signoff/bobra.toml drop`, which runs the row's 10 mismatch samples at each corner | 2026-12-23 | extracted core, 10 mismatch samples |
 
 Runs D and E are the two signoff runs of `make datasheet-data`. Only run A is a sign-off. The
-others run single benches. The limits are the specification's, and a row marked stretch gates
+others run single benches. Runs B to J were made on 2026-12-22, before the level shifter gained its
+VDDL-absent sense and the threshold stage its replica kick capacitor and its new hysteresis leg,
+and were not run again. Run A shows how little those changes moved the figures that both share. The limits are the specification's, and a row marked stretch gates
 nothing.
 
 | Parameter | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.985 | 0.752 | 1.388 | A |
-| Low-range threshold, stretch (V/s) | 0.7 to 1.4 | 0.985 | 0.752 | 1.388 | A |
-| High-range threshold (V/s) | | 9.70 | 7.41 | 13.66 | A |
-| Range ratio, 10 mismatch samples | 8 to 12 | 9.16 to 10.48 | 9.02 to 10.53 | 9.33 to 10.38 | A |
-| Low-range threshold, 10 mismatch samples (V/s) | | 0.896 to 1.068 | 0.675 to 0.818 | 1.263 to 1.494 | A |
-| Wakes during enable | 0 | 0 | 0 | 0 | A, B at slow |
-| Wakes on three 0.5 V/s ramps, low range | 0 | 0 | 0 | 0 | A, B at slow |
-| Wakes on three 2 V/s ramps, low range | 3 | 3 | 3 | 3 | A, B at slow |
+| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.982 | 0.750 | 1.383 | A |
+| Low-range threshold, stretch (V/s) | 0.7 to 1.4 | 0.982 | 0.750 | 1.383 | A |
+| High-range threshold (V/s) | | 9.66 | 7.38 | 13.61 | A |
+| Range ratio, 10 mismatch samples | 8 to 12 | 9.29 to 10.79 | 9.24 to 10.84 | 9.47 to 10.69 | A |
+| Low-range threshold, 10 mismatch samples (V/s) | | 0.871 to 1.045 | 0.661 to 0.801 | 1.254 to 1.447 | A |
+| Wakes during enable | 0 | 0 | 0 | 0 | A |
+| Wakes on three 0.5 V/s ramps, low range | 0 | 0 | 0 | 0 | A |
+| Wakes on three 2 V/s ramps, low range | 3 | 3 | 3 | 3 | A |
 | Wakes on three ramps each at 0.6 and 1.67 V/s, low range | 0 and 3 | 0 and 3 | 0 and 3 | 0 and 3 | A |
 | Wakes on three ramps each at 6 and 16.7 V/s, high range | 0 and 3 | 0 and 3 | 0 and 3 | 0 and 3 | A |
 | Right decisions of four impacts over both ranges, with a range change | 4 | 4 | 4 | 4 | A |
 | Enable to armed (ms) | at most 2 | 0.56 | 0.81 | 0.51 | A |
-| Reference current when EN rises (percent of final) | at most 1 | 0.00 | 0.00 | 0.16 | A |
+| Reference current when EN rises (percent of final) | at most 1 | 0.00 | 0.00 | 0.17 | A |
 | Armed current (nA) | at most 200 at tt | 41.6 | | | A |
-| Power-down current (nA) | at most 10 at tt | 0.0049 | | | A |
-| Power-down current at 70 C, stretch (nA) | at most 30 | 0.041 | 0.012 | 0.26 | A |
+| Power-down current (nA) | at most 10 at tt | 0.0052 | | | A |
+| Power-down current at 70 C, stretch (nA) | at most 30 | 0.043 | 0.013 | 0.27 | A |
 | Impacts of 1e3, 1e4 and 1e5 V/s that wake, of six | 6 | 6 | 6 | 6 | A |
-| Shortest WAKE pulse of those impacts (ms) | at least 5 | 23.0 | 20.9 | 26.8 | A |
+| Shortest WAKE pulse of those impacts (ms) | at least 5 | 24.9 | 22.6 | 29.2 | A |
 | WAKE delay of a 1e3 V/s impact, low range (us) | | 548 | | | C |
 | WAKE pulse of that impact (ms) | | 25.0 | | | C |
 | Wakes on VDD falls and rises of 0.2 V in 10 ms, at 0, 27 and 70 C | 0 | 0 | 0 | 0 | A |
 | Wakes at power-on with EN high and after a dip to 1.5 V | 0 | 0 | 0 | 0 | A |
 | Wakes on a 2 V/s ramp after power-on and the dip | 1 | 1 | 1 | 1 | A |
-| Leakage onto VF, percent of one cell's sink current, worst of four states | at most 1 | | | 0.41 | J |
-| Model threshold against the transistors' (percent) | -15 to 15 | +0.70 | +2.12 | -3.44 | F |
-| High-range count of one 20 V/s ramp, counter through d_cosim | 1 | 1 | 1 | 1 | I |
-| Counts of one 1e3 V/s impact on each range, counter through d_cosim | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | I |
-| Counts on the range that was not selected, counter through d_cosim | 0 | 0 | 0 | 0 | I |
+| Leakage onto VF, percent of one cell's sink current, worst of four states | at most 1 | | | 0.35 | A |
+| Model threshold against the transistors' (percent) | -15 to 15 | +2.12 | +2.84 | -2.42 | A |
+| Model's own low-range threshold (V/s) | 0.7 to 1.3 at tt | 1.002 | | | A |
+| High-range count of one 20 V/s ramp, counter through d_cosim | 1 | 1 | 1 | 1 | A |
+| Counts of one 1e3 V/s impact on each range, counter through d_cosim | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | A |
+| Counts on the range that was not selected, counter through d_cosim | 0 | 0 | 0 | 0 | A |
 | Noise of VF - VR at rest, low range, 10 uHz to 1 MHz (mV rms) | | 0.127 | 0.124 | 0.132 | H |
 
-In run A, ngspice stopped with "Timestep too small" during the third 2 V/s ramp of the ramps bench
-at slow, after the first two ramps had woken, so the three ramp rows were not measured at slow
-there. Run B is the same bench at slow with an estimate of 0.2 pF for the pad and route on PIE. It
-met all three rows. In run A the leakage bench had finished only the first of its four states
-when the Results section was written. Run J ran each state on its own and gave 0.41, 0.29 and
-0.17 percent armed with VF 0.1, 0.2 and 0.3 V below VDD, and 5e-8 percent in power-down.
+Every bench of run A ran through. Its leakage bench gave 0.35, 0.29 and 0.22 percent armed with VF
+0.1, 0.2 and 0.3 V below VDD, and 5e-8 percent in power-down. Runs B and J, on the macro of
+2026-12-22, gave the ramps rows at slow and 0.41, 0.29, 0.17 and 5e-8 percent for the four leakage
+states, when the CI run of that day had lost them.
 
 The noise row is an estimate from ngspice's small-signal `.noise` analysis at the armed operating
 point, on the schematic. The lower end of the stage's trip offset, 70 mV, is more than 500 times the
