@@ -121,6 +121,8 @@ The figures come from a clean-clone run of .ci/run on commit 547e6c4, on 2026-12
 every configuration under signoff/ ended with SIGNOFF PASS. In that run the supply drop row ran its
 10 mismatch samples at tt alone, and its figures at slow and fast come from `signoff sim
 signoff/bobra.toml drop` on the same day, which runs the row's 10 samples at each corner. The
+clean-clone run on commit c7541c5, in which the row runs at every corner, gave the same figures
+for every row, and 0 wakes in all 30 drop samples. The
 detector, the diode array and the threshold stage are simulated from their extracted layouts, and
 the reference and the level shifter from their schematics with estimated wire loads, so signoff
 labels every row "on the schematic". The range ratio gives the least and greatest of 10 mismatch

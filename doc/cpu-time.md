@@ -92,7 +92,7 @@ print of signoff/pending at the end of `make signoff`, took 1,708 s, 1,705 s of 
 
 ## Runs with power sequencing
 
-Two clean-clone runs of .ci/run were made on 2026-12-23, each under the shell's `time`, which
+Three clean-clone runs of .ci/run were made on 2026-12-23, each under the shell's `time`, which
 counts the CPU time of every process that the run waited for, ngspice included. Both ran on 8
 cores with nothing else running for most of their length.
 
@@ -100,6 +100,7 @@ cores with nothing else running for most of their length.
 |---|---|---|---|---|---|---|
 | 1e0fdac | 1,795 s | 10,675 s | | 1,375 s | 362 s | SIGNOFF FAIL, the channel bench at slow stopped with "Timestep too small" at 8.1 s |
 | 547e6c4 | 1,721 s | 10,063 s | 1,717 s | 1,270 s | 387 s | SIGNOFF PASS for every configuration |
+| c7541c5 | 1,786 s | 10,392 s | 1,782 s | 1,311 s | 410 s | SIGNOFF PASS for every configuration, the drop row at every corner |
 
 The first run lost its channel run at slow about 1 minute in, so its CPU time holds less of that
 bench than a run that passes. The CPU time stays under 12,000 s. On a machine of 2 cores the
