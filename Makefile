@@ -66,12 +66,13 @@ layout-plots: layout
 	  $(PYTHON_EXE) doc/layout/plot_layout.py $$cell || exit 1; \
 	done
 
-# the main job: the channel at tt, four impacts over both ranges
-channel:
+# the main job: the channel at tt, four ramps over both ranges and two RANGE changes
+# It builds the drawn blocks first, which signoff extracts for the run.
+channel: layout
 	$(SIGNOFF) sim signoff/bobra.toml channel --corner tt
 
 # one bench at one corner
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/bobra.toml $(BENCH) --corner $(CORNER)
 
 # Long runs, outside CI

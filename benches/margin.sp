@@ -9,9 +9,10 @@ vddl vddl 0 {vddl}
 
 * test ramps 20 percent beyond the specification's, on the low range, then on the high range
 * 0.6 and 1.67 V/s on the low range, 6 and 16.7 V/s on the high range, three of each. Every ramp
-* rises 1.5 V, returns in 10 ms and rests 1 s. RANGE goes high 0.5 s before the first high ramp.
+* rises 1.5 V, returns in 10 ms and rests 1 s. RANGE goes high 0.5 s before the first high ramp, with the patch still,
+* and WAKE must stay low from there to that ramp.
 .param lowslow=0.6 lowfast=1.67 highslow=6 highfast=16.7
-.param ta=1 tb={ta+1.5/lowslow+1.01} tc={tb+1.5/lowslow+1.01} td={tc+1.5/lowslow+1.01}
+.param tenable=1m ta=1 tb={ta+1.5/lowslow+1.01} tc={tb+1.5/lowslow+1.01} td={tc+1.5/lowslow+1.01}
 + te={td+1.5/lowfast+1.01} tf={te+1.5/lowfast+1.01}
 + tswitch={tf+1.5/lowfast+0.51} tg={tf+1.5/lowfast+1.01}
 + th={tg+1.5/highslow+1.01} ti={th+1.5/highslow+1.01}
@@ -38,7 +39,7 @@ xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv
 
 * EN and RANGE from kit inverters on VDDL
-ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)
+ven enb 0 pwl(0 {vddl} {tenable} {vddl} {tenable+1u} 0)
 vrange rangeb 0 pwl(0 {vddl} {tswitch} {vddl} {tswitch+1u} 0)
 xinven en enb vddl 0 sg13g2_inv_1
 xinvrange range rangeb vddl 0 sg13g2_inv_1
@@ -48,7 +49,9 @@ xchan vdd vddl 0 pie en range wake bobra_channel
 xload wakeb wake vddl 0 sg13g2_inv_1
 
 .csparam halfvddl={vddl/2}
+.csparam tenable={tenable}
 .csparam ta={ta}
+.csparam tswitch={tswitch}
 .csparam tb={tb}
 .csparam tc={tc}
 .csparam td={td}
@@ -66,40 +69,21 @@ xload wakeb wake vddl 0 sg13g2_inv_1
 set num_threads=1
 tran 10m $&tend
 
-* windows that must stay quiet count any high WAKE
-* A WAKE stuck high from an earlier window then fails the quiet rows too.
-meas tran peaka max v(wake) from=$&ta to=$&tb
-meas tran peakb max v(wake) from=$&tb to=$&tc
-meas tran peakc max v(wake) from=$&tc to=$&td
-meas tran peakg max v(wake) from=$&tg to=$&th
-meas tran peakh max v(wake) from=$&th to=$&ti
-meas tran peaki max v(wake) from=$&ti to=$&tj
-let low_slow_wakes = (peaka gt halfvddl) + (peakb gt halfvddl) + (peakc gt halfvddl)
-let high_slow_wakes = (peakg gt halfvddl) + (peakh gt halfvddl) + (peaki gt halfvddl)
+* windows from the EN edge, from each ramp and from the RANGE change
+compose windowstarts values $&tenable $&ta $&tb $&tc $&td $&te $&tf $&tswitch $&tg $&th $&ti $&tj $&tk $&tl
+compose windowends values $&ta $&tb $&tc $&td $&te $&tf $&tswitch $&tg $&th $&ti $&tj $&tk $&tl $&tend
+.include $ROOT/benches/wake_windows.inc
+let enable_wakes = windowwakes[0]
+let low_slow_wakes = windowwakes[1] + windowwakes[2] + windowwakes[3]
+let low_fast_wakes = windowwoke[4] + windowwoke[5] + windowwoke[6]
+let range_wakes = windowwakes[7]
+let high_slow_wakes = windowwakes[8] + windowwakes[9] + windowwakes[10]
+let high_fast_wakes = windowwoke[11] + windowwoke[12] + windowwoke[13]
 
-* windows that must wake count only a rise of WAKE inside them
-* A WAKE stuck high has no rise, so it cannot pass for three wakes.
-let high = v(wake) gt halfvddl
-let points = length(high)
-let rises = high[1,points-1] * (1 - high[0,points-2])
-let risetime = time[1,points-1]
-let windows = vector(6)
-compose starts values $&td $&te $&tf $&tj $&tk $&tl
-compose ends values $&te $&tf $&tg $&tk $&tl $&tend
-let window = 0
-while window lt 6
-  let inside = (risetime ge starts[window]) * (risetime lt ends[window])
-  let windows[window] = vecmax(rises * inside) gt 0
-  let windowstart = starts[window]
-  let woke = windows[window]
-  echo "ramp window from $&windowstart s wake $&woke"
-  let window = window + 1
-end
-let low_fast_wakes = windows[0] + windows[1] + windows[2]
-let high_fast_wakes = windows[3] + windows[4] + windows[5]
-
+echo "enable_wakes = $&enable_wakes"
 echo "low_slow_wakes = $&low_slow_wakes"
 echo "low_fast_wakes = $&low_fast_wakes"
+echo "range_wakes = $&range_wakes"
 echo "high_slow_wakes = $&high_slow_wakes"
 echo "high_fast_wakes = $&high_fast_wakes"
 .endc

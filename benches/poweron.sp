@@ -39,23 +39,16 @@ xload wakeb wake vddl 0 sg13g2_inv_1
 set num_threads=1
 tran 10m $&tend
 
-* rises of WAKE
-let high = v(wake) gt halfvddl
-let points = length(high)
-let rises = high[1,points-1] * (1 - high[0,points-2])
-let risetime = time[1,points-1]
-
-* pulses in each phase
-let startup = rises * (risetime lt tdip)
-let dip = rises * (risetime ge tdip) * (risetime lt tramp)
-let rampwindow = rises * (risetime ge tramp)
-let poweron_wakes = mean(startup) * length(startup)
-let dip_wakes = mean(dip) * length(dip)
-let ramp_wakes = mean(rampwindow) * length(rampwindow)
-let firstrise = vecmin(risetime * rises + tend * (1 - rises))
-echo "wakes at power-on $&poweron_wakes, in the dip and after it $&dip_wakes, first rise at $&firstrise s"
+* windows from the start, from the dip and from the ramp
+compose windowstarts values 0 $&tdip $&tramp
+compose windowends values $&tdip $&tramp $&tend
+.include $ROOT/benches/wake_windows.inc
+let poweron_wakes = windowwakes[0]
+let dip_wakes = windowwakes[1]
+echo "wakes at power-on $&poweron_wakes, in the dip and after it $&dip_wakes"
 
 let quiet_wakes = poweron_wakes + dip_wakes
+let ramp_wakes = windowwoke[2]
 echo "quiet_wakes = $&quiet_wakes"
 echo "ramp_wakes = $&ramp_wakes"
 .endc

@@ -39,7 +39,8 @@ xesdlow vdd pie 0 diodevss_2kv
 cpad pie 0 200f
 
 * EN and RANGE from kit inverters on VDDL, low range
-ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)
+.param tenable=1m
+ven enb 0 pwl(0 {vddl} {tenable} {vddl} {tenable+1u} 0)
 vrange rangeb 0 {vddl}
 xinven en enb vddl 0 sg13g2_inv_1
 xinvrange range rangeb vddl 0 sg13g2_inv_1
@@ -49,6 +50,7 @@ xchan vdd vddl 0 pie en range wake bobra_channel
 xload wakeb wake vddl 0 sg13g2_inv_1
 
 .csparam halfvddl={vddl/2}
+.csparam tenable={tenable}
 .csparam ta={ta}
 .csparam tb={tb}
 .csparam tc={tc}
@@ -64,16 +66,14 @@ if patchform eq 1
   echo "patch as its charge source"
 end
 tran 10m $&tend
-meas tran enablepeak max v(wake) from=2m to=$&ta
-meas tran peaka max v(wake) from=$&ta to=$&tb
-meas tran peakb max v(wake) from=$&tb to=$&tc
-meas tran peakc max v(wake) from=$&tc to=$&td
-meas tran peakd max v(wake) from=$&td to=$&te
-meas tran peake max v(wake) from=$&te to=$&tf
-meas tran peakf max v(wake) from=$&tf to=$&tend
-let enable_wakes = enablepeak gt halfvddl
-let slow_wakes = (peaka gt halfvddl) + (peakb gt halfvddl) + (peakc gt halfvddl)
-let fast_wakes = (peakd gt halfvddl) + (peake gt halfvddl) + (peakf gt halfvddl)
+
+* windows from the EN edge and from each ramp
+compose windowstarts values $&tenable $&ta $&tb $&tc $&td $&te $&tf
+compose windowends values $&ta $&tb $&tc $&td $&te $&tf $&tend
+.include $ROOT/benches/wake_windows.inc
+let enable_wakes = windowwakes[0]
+let slow_wakes = windowwakes[1] + windowwakes[2] + windowwakes[3]
+let fast_wakes = windowwoke[4] + windowwoke[5] + windowwoke[6]
 echo "enable_wakes = $&enable_wakes"
 echo "slow_wakes = $&slow_wakes"
 echo "fast_wakes = $&fast_wakes"

@@ -31,8 +31,8 @@ xesdhigh vdd pie 0 diodevdd_2kv
 xesdlow vdd pie 0 diodevss_2kv
 
 * EN and RANGE from kit inverters on VDDL
-.param rangeb={vddl}
-ven enb 0 pwl(0 {vddl} 1m {vddl} 1.001m 0)
+.param rangeb={vddl} tenable=1m
+ven enb 0 pwl(0 {vddl} {tenable} {vddl} {tenable+1u} 0)
 vrange rangeb 0 {rangeb}
 xinven en enb vddl 0 sg13g2_inv_1
 xinvrange range rangeb vddl 0 sg13g2_inv_1
@@ -42,6 +42,8 @@ xchan vdd vddl 0 pie en range wake bobra_channel
 xload wakeb wake vddl 0 sg13g2_inv_1
 
 .csparam halfvddl={vddl/2}
+.csparam tenable={tenable}
+.csparam start={start}
 .csparam tripdvdd={vdd-0.2}
 .csparam patchform={chargeform}
 
@@ -74,18 +76,30 @@ while rsel lt 2
     * once the trip device carries less than its load, and the wake chain after it then follows
     * unconditionally. Stopping there ends a trial before the chain's fast edges, where ngspice can
     * stall. The ramps and channel benches judge WAKE itself.
-    let stop = 0.4 + 1.5 / slope + 9m
+    let stop = start + 1.5 / slope + 9m
     stop when v(xchan.xthreshold.a) lt $&tripdvdd
     tran 10m $&stop
-    meas tran early max v(wake) from=2m to=0.4
     let woke = v(xchan.xthreshold.a)[length(time) - 1] lt tripdvdd
-    if early gt halfvddl
+    let ended = time[length(time) - 1]
+
+    * quiet from the EN edge to the ramp
+    * A trip before the ramp would stop the trial there and read as a wake of the ramp.
+    if ended lt start
+      echo "trial ended at $&ended s, before the ramp, at slope $&slope"
+      quit 1
+    end
+    * The second window, from the ramp to the end of the trial, only keeps the vectors from
+    * being scalars, which ngspice cannot index.
+    compose windowstarts values $&tenable $&start
+    compose windowends values $&start $&ended
+.include $ROOT/benches/wake_windows.inc
+    if windowwakes[0] gt 0
       echo "wake before the ramp at slope $&slope"
       quit 1
     end
+
     * A trial that ngspice gave up on ends before both its stop and the trip, and must not read
     * as no wake.
-    let ended = time[length(time) - 1]
     if woke eq 0
       if ended lt stop - 1m
         echo "trial ended at $&ended s, before the trip and before $&stop s, at slope $&slope"
