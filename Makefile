@@ -340,3 +340,15 @@ build/datasheet_%.log: FORCE
 	@mkdir -p build; echo "signoff sim signoff/bobra.toml $* --corner tt --at temp=$(DATASHEET_TEMPS) --samples 0"
 	@$(SIGNOFF) sim signoff/bobra.toml $* --corner tt --at temp=$(DATASHEET_TEMPS) --samples 0 -j 1 \
 	  --out build/datasheet_$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@; grep -E '^row ' $@ || true
+
+# Results table of README and the datasheet
+# The table comes from spec/values.csv of signoff run signoff/bobra.toml in RUN. COMMIT and DATE
+# name the clean-clone run of .ci/run that left it.
+.PHONY: results-tables
+RUN ?= build/signoff/bobra
+DOCUMENTS ?= README.md doc/datasheet.md
+
+results-tables:
+	@test -n "$(COMMIT)" || { echo "results-tables needs COMMIT, the commit of the clean-clone run"; exit 1; }
+	@test -n "$(DATE)" || { echo "results-tables needs DATE, the day of the clean-clone run as YYYY-MM-DD"; exit 1; }
+	$(PYTHON) scripts/results_tables.py --run $(RUN) --commit $(COMMIT) --date $(DATE) $(DOCUMENTS)
