@@ -14,10 +14,10 @@ let wakepoints = length(wakehigh)
 let wakerises = wakehigh[1,wakepoints-1] * (1 - wakehigh[0,wakepoints-2])
 let wakerisetime = time[1,wakepoints-1]
 
-* last time point, less 1 ns
-* A window may end where the run ended, and the end time as printed into a measure can round
-* past it, which would leave the measure out of its interval.
-let wakelast = time[wakepoints-1] - 1n
+* index of each time point
+* WAKE at a window's end is read at the last time point at or before it. A measure at the end time
+* failed where a window ended with the run, since the time as printed into it rounds past the run.
+let wakeindex = vector(wakepoints)
 
 * each window
 let windowcount = length(windowstarts)
@@ -33,12 +33,8 @@ while window lt windowcount
   let inside = (wakerisetime ge windowstart) * (wakerisetime lt windowend)
   * a count taken as mean times length is rounded, since 1/49 times 49 is not exactly 1
   let windowrises[window] = floor(mean(wakerises * inside) * length(inside) + 0.5)
-  let windowat = windowend
-  if windowat gt wakelast
-    let windowat = wakelast
-  end
-  meas tran windowendlevel find v(wake) at=$&windowat
-  let windowhigh[window] = windowendlevel gt halfvddl
+  let windowlast = vecmax(wakeindex * (time le windowend))
+  let windowhigh[window] = v(wake)[windowlast] gt halfvddl
   let windowwakes[window] = windowrises[window] + windowhigh[window]
   let windowwoke[window] = (windowrises[window] eq 1) * (1 - windowhigh[window])
   let risecount = windowrises[window]

@@ -277,9 +277,10 @@ Review of the landed macro
 The landed macro was read as a chip team reads a block before tape-out, by a reviewer who had no
 part in it, with one short simulation, and the plan for the work after the specification was read
 against the specification by a second reviewer. The first four cases below were answered in the
-circuit, the fifth by a planted fault and a row. The other findings of that review, on benches that
-cannot see their failure, on figures taken from one run, on the keep-out of the drawn top cell, on
-the power grid of an integration run and on the trim, are not answered in this table yet.
+circuit, the fifth by a planted fault and a row. The findings on benches that cannot see their
+failure and on figures taken from one run are answered in the next section. Those on the keep-out
+of the drawn top cell, on the power grid of an integration run and on the trim are not answered
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +343,61 @@ the power grid of an integration run and on the trim, are not answered in this t
        4 um long instead of 8 um. In a patched copy at tt the model's threshold rose to 1.706 V/s
        while it still agreed with the transistors within 0.4 percent.
      - model bench at tt (model_low) with the fault reference_output_length
+
+Benches that see their failures
+-------------------------------
+
+The same review found that the benches could not see some of the failures they name. In a copy of
+the macro whose stage held WAKE high from the first waking ramp on, the ramps bench at tt scored 0
+slow and 3 fast wakes and passed every row. The rows below answer it, and the last one the smaller
+point on the smallest step that wakes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The enable window of the ramps bench started at 2 ms while EN rose at 1 ms, and the
+       threshold bench had the same gap, so a wake in the first millisecond after enable was never
+       seen. A threshold trial that tripped before its ramp would also have stopped there and read
+       as a wake of the ramp.
+     - high
+     - Every bench starts its first window at the EN edge. A threshold trial that trips or wakes
+       before its ramp ends the bench with an error.
+     - ramps bench (enable_quiet) and threshold bench at every corner
+   * - 31
+     - Windows were scored by the maximum of WAKE, so a WAKE that rose on the first 2 V/s ramp
+       and never fell scored 3 fast wakes.
+     - high
+     - One include, benches/wake_windows.inc, counts the rises of WAKE in each window and reads
+       WAKE at the window's end. A quiet window counts each rise and a WAKE still high at its end,
+       and a window that must wake counts only one rise with WAKE low again. The ramps, channel,
+       impact, rail, drop, poweron, margin, threshold and step benches use it.
+     - the planted fault wake_latched, a keeper that latches WAKE high, which must fail
+       function_typ (in a patched copy at tt the channel scored 0 right decisions and the ramps
+       bench 3 slow wakes, 0 fast wakes and 1 wake at enable), and the unit test of the include
+   * - 32
+     - No bench watched WAKE across a RANGE change. The impact and rail benches skipped the 0.3
+       and 0.5 s after the switch, and in the channel bench the switch fell inside a window that
+       must wake.
+     - medium
+     - A window from each RANGE change to the next event, with the patch still, in the channel
+       bench (both directions, 1 s each), the impact bench (0.3 s), the margin, rail and drop
+       benches (0.5 s).
+     - channel_range_quiet, impact_range_quiet, margin_range_quiet and rail_range_quiet at every
+       corner, drop_range_quiet with 10 mismatch samples at every corner
+   * - 33
+     - VF must rise by the trip offset, so a fast edge at PIE below about 0.1 V never wakes,
+       however fast. An impact that returns as fast holds VF up only while it lasts, and then only
+       the impact kick can trip the stage. KICK rests at VSS, so VF must first lift it to the kick
+       diode's conduction, and at tt a 1e4 V/s impact of up to 0.57 V did not wake.
+     - medium
+     - KICKFIX
+     - impact_small_quiet (0.05 V never wakes) and impact_small_wake (0.3 V wakes) at every
+       corner, and the step bench for the datasheet's smallest waking impact and step and the
+       longest WAKE

@@ -21,7 +21,9 @@ RANGE sets the number of diode cells on VF, 1 cell on the low range and 10 cells
 The current of each cell stays the same, so the range ratio rests on the cell count and on the
 matching of the sinks. A replica node VR has its own Cc to VSS and its own diode array with the same
 selection. The stage compares VF with VR, so a move of VDD, which both nodes see alike, does not
-wake the host.
+wake the host. It trips when the current of its trip device on VF falls below 1/K of the current
+of an equal device on VR. A pull-up of about 12 pA on the stage output holds the stage idle
+whenever the replica current collapses, as it does when VDD falls faster than the sinks can follow.
 
 The sink bias is one quarter PTAT, from a beta multiplier on rhigh, and three quarters CTAT, from a
 second core that holds the weak-inversion VGS of an nMOS across rhigh. The two slopes cancel, so
@@ -38,12 +40,48 @@ With EN low the reference carries no current, the diodes are cut from VDD, VF an
 VSS and WAKE is held low. On enable VF and VR climb to rest from below together, where the stage is
 idle, so enabling does not wake the host.
 
+The macro is also powered down while VDDL is absent, whatever EN was. A sense node in the level
+shifter sits on a gate capacitor to VDD, so it comes up high with VDD, and a keeper holds it. While
+it is high it holds the EN up-shifter in power-down. A thick-oxide nMOS with its gate on VDDL clears
+it once VDDL is up, and a pull-up of about 30 pA from the reference sets it again when VDDL falls
+while armed. The node between the two WAKE inverters sits on a gate capacitor to VDDL, so WAKE
+stays low while VDDL rises.
+
+    PIE --||-- VF ---------------------+------------------------------+
+          Cc   |                       |                              |
+          bobra_detector     bobra_diode_array (1 or 10 cells)   bobra_threshold
+                                       ^ IPA                     VF against VR, K = 10,
+    VSS --||-- VR ---------------------+-------------------------    impact kick, bias hold,
+          Cc   bobra_detector  bobra_diode_array (replica)            stretcher -> WAKE_HV
+                                       ^ IPA                          ^ IS       |
+                                       |                              |          |
+    EN, RANGE (1.2 V) -> bobra_level_shift -> EN_HV, RANGE_HV -> bobra_reference |
+    WAKE (1.2 V) <----- bobra_level_shift <--------------------------------------+
+
+## Blocks
+
+Each block is one hand-written SPICE file under spice/, with the reason for each size beside the
+device. spice/bobra_channel.spice is the top level. It carries the estimated wire loads of the
+nets of the two blocks that are not drawn, one group for each. The three drawn blocks bring their
+extracted capacitance instead.
+
+| Block | Contents | Drawn |
+|---|---|---|
+| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT), IS (0.73 nA, CTAT) and the pull-up of the VDDL-absent sense (about 30 pA) | no |
+| bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch | yes |
+| bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node, pass switches to VF for segments 1, 2 and 8, diode header, sink mirror input | yes |
+| bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis leg switched at its source, replica floor, impact kick and its replica on VR, bias hold, starved inverters, wake stretcher | yes |
+| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, VDDL-absent sense that holds them in power-down, down-shifter for WAKE held low while VDDL rises | no |
+
+The 4-cell segment of the diode array is drawn and biased for the matching of the others, and for a
+later trim or third range, but has no switch to VF.
+
 ## Pins
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| VDD | supply | 3.3 V | always-on rail |
-| VDDL | supply | 1.2 V | logic rail, high level of WAKE and of the EN and RANGE inputs |
+| VDD | supply | 3.3 V | always-on rail, 3.0 to 3.6 V |
+| VDDL | supply | 1.2 V | logic rail, 1.08 to 1.32 V, high level of WAKE and of the EN and RANGE inputs |
 | VSS | ground | | |
 | PIE | input | analog | piezo input, AC-coupled through Cc to VF |
 | EN | input | 1.2 V | high arms the macro, low powers it down |
@@ -76,75 +114,61 @@ The corners are these:
 
 ## Electrical characteristics
 
-The figures come from the runs in the table below. In every run of the transistors, the detector,
-the diode array and the threshold stage are simulated from their extracted layouts (capacitance
-only), and the reference and the level shifter from their schematics with estimated wire loads.
-This page calls that netlist the extracted core. signoff labels such figures "on the schematic",
-because two blocks of the macro are not drawn.
+In every run of the transistors on this page, the detector, the diode array and the threshold stage
+are simulated from their extracted layouts (capacitance only), and the reference and the level
+shifter from their schematics with estimated wire loads. This page calls that netlist the extracted
+core. signoff labels such figures "on the schematic", because two blocks of the macro are not
+drawn. The limits are the specification's and the project's own rows of signoff/bobra.toml, and a
+row marked stretch gates nothing.
+
+The table below comes from run A, the sign-off, whole. The tables after it come from the other runs
+named beside them, which run single benches.
 
 | Run | Command | Date | Netlist |
 |---|---|---|---|
-| A | `signoff run signoff/bobra.toml`, in the clean-clone CI run on commit 547e6c4 that the Results section of BOBRA records | 2026-12-23 | extracted core |
-| B | `signoff sim signoff/bobra.toml ramps --corner slow`, with 0.2 pF from PIE to VSS in the ramps bench | 2026-12-22 | extracted core |
+| A | `signoff run signoff/bobra.toml` in a clean-clone run of .ci/run, named in the table | in the table | extracted core |
 | C | `make datasheet-data`, which runs benches/datasheet_impact.sp in ngspice at tt | 2026-12-22 | extracted core, from `signoff extract signoff/bobra.toml` |
 | D | `signoff sim signoff/bobra.toml threshold --corner tt --at temp=0,27,70 --samples 0 --out build/datasheet_threshold` | 2026-12-22 | extracted core |
 | E | `signoff sim signoff/bobra.toml supply --corner tt --at temp=0,27,70 --samples 0 --out build/datasheet_supply` | 2026-12-22 | extracted core |
-| F | `signoff sim signoff/bobra.toml model --corner CORNER --out build/model_model_CORNER` | 2026-12-22 | model against the extracted core |
 | G | `make -j5 crossings`, recorded in Corners, crossings and mismatch, section Crossings | 2026-12-22 | extracted core |
 | H | `make noise`, recorded in Noise of VF against VR | 2026-12-22 | schematic |
-| I | `signoff sim signoff/bobra.toml cosim --corner CORNER --samples 0`, clock running throughout | 2026-12-22 | extracted core, counter in Verilator through d_cosim |
-| J | `signoff sim signoff/bobra.toml leakage --corner fast --at state=N`, one run for each of the four states | 2026-12-22 | extracted core |
-| K | `signoff sim signoff/bobra.toml sequence channel --corner tt,slow,fast --samples 0`, with the 8/8 thick-oxide capacitor on WAKELOWB | 2026-12-23 | extracted core |
-| L | `signoff sim signoff/bobra.toml drop`, which runs the row's 10 mismatch samples at each corner | 2026-12-23 | extracted core, 10 mismatch samples |
+| M | `signoff sim signoff/bobra.toml step --corner tt,slow,fast --samples 0` | STEPDATE | extracted core |
 
-Runs D and E are the two signoff runs of `make datasheet-data`. Only run A is a sign-off. The
-others run single benches. Runs B to J were made on 2026-12-22, before the level shifter gained its
-VDDL-absent sense and the threshold stage its replica kick capacitor and its new hysteresis leg,
-and were not run again. Run A shows how little those changes moved the figures that both share. The limits are the specification's, and a row marked stretch gates
-nothing.
+Runs C to H were made on 2026-12-22, before the level shifter gained its VDDL-absent sense and the
+threshold stage its replica kick capacitor and its new hysteresis leg, and were not run again.
 
-| Parameter | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Low-range threshold (V/s) | 0.7 to 1.3 at tt | 0.982 | 0.750 | 1.383 | A |
-| Low-range threshold, stretch (V/s) | 0.7 to 1.4 | 0.982 | 0.750 | 1.383 | A |
-| High-range threshold (V/s) | | 9.66 | 7.38 | 13.61 | A |
-| Range ratio, 10 mismatch samples | 8 to 12 | 9.29 to 10.79 | 9.24 to 10.84 | 9.47 to 10.69 | A |
-| Low-range threshold, 10 mismatch samples (V/s) | | 0.871 to 1.045 | 0.661 to 0.801 | 1.254 to 1.447 | A |
-| Wakes during enable | 0 | 0 | 0 | 0 | A |
-| Wakes on three 0.5 V/s ramps, low range | 0 | 0 | 0 | 0 | A |
-| Wakes on three 2 V/s ramps, low range | 3 | 3 | 3 | 3 | A |
-| Wakes on three ramps each at 0.6 and 1.67 V/s, low range | 0 and 3 | 0 and 3 | 0 and 3 | 0 and 3 | A |
-| Wakes on three ramps each at 6 and 16.7 V/s, high range | 0 and 3 | 0 and 3 | 0 and 3 | 0 and 3 | A |
-| Right decisions of four impacts over both ranges, with a range change | 4 | 4 | 4 | 4 | A |
-| Enable to armed (ms) | at most 2 | 0.56 | 0.81 | 0.51 | A |
-| Reference current when EN rises (percent of final) | at most 1 | 0.00 | 0.00 | 0.17 | A |
-| Armed current (nA) | at most 200 at tt | 41.6 | | | A |
-| Power-down current (nA) | at most 10 at tt | 0.0052 | | | A |
-| Power-down current at 70 C, stretch (nA) | at most 30 | 0.043 | 0.013 | 0.27 | A |
-| Impacts of 1e3, 1e4 and 1e5 V/s that wake, of six | 6 | 6 | 6 | 6 | A |
-| Shortest WAKE pulse of those impacts (ms) | at least 5 | 24.9 | 22.6 | 29.2 | A |
-| WAKE delay of a 1e3 V/s impact, low range (us) | | 548 | | | C |
-| WAKE pulse of that impact (ms) | | 25.0 | | | C |
-| Wakes on VDD falls and rises of 0.2 V in 10 ms, at 0, 27 and 70 C | 0 | 0 | 0 | 0 | A |
-| Wakes at power-on with EN high and after a dip to 1.5 V | 0 | 0 | 0 | 0 | A |
-| Wakes on a 2 V/s ramp after power-on and the dip | 1 | 1 | 1 | 1 | A |
-| Leakage onto VF, percent of one cell's sink current, worst of four states | at most 1 | | | 0.35 | A |
-| Model threshold against the transistors' (percent) | -15 to 15 | +2.12 | +2.84 | -2.42 | A |
-| Model's own low-range threshold (V/s) | 0.7 to 1.3 at tt | 1.002 | | | A |
-| High-range count of one 20 V/s ramp, counter through d_cosim | 1 | 1 | 1 | 1 | A |
-| Counts of one 1e3 V/s impact on each range, counter through d_cosim | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | A |
-| Counts on the range that was not selected, counter through d_cosim | 0 | 0 | 0 | 0 | A |
-| Noise of VF - VR at rest, low range, 10 uHz to 1 MHz (mV rms) | | 0.127 | 0.124 | 0.132 | H |
+<!-- results: generated by scripts/results_tables.py -->
+<!-- end of results -->
 
-Every bench of run A ran through. Its leakage bench gave 0.35, 0.29 and 0.22 percent armed with VF
-0.1, 0.2 and 0.3 V below VDD, and 5e-8 percent in power-down. Runs B and J, on the macro of
-2026-12-22, gave the ramps rows at slow and 0.41, 0.29, 0.17 and 5e-8 percent for the four leakage
-states, when the CI run of that day had lost them.
+Every window of a bench that must stay quiet counts each rise of WAKE and a WAKE still high at its
+end, and every window that must wake counts only one rise with WAKE low again at its end (BOBRA
+benches and make targets, section How a bench scores WAKE). The leakage states are those that the
+leakage_vf row of signoff/bobra.toml lists. The kit's cap_cmim model has no dielectric leakage, so
+the four Cc units add none of their own to that row.
+
+| Parameter | tt | slow | fast | Run |
+|---|---|---|---|---|
+| WAKE delay of a 1e3 V/s impact, low range (us) | 548 | | | C |
+| WAKE pulse of that impact (ms) | 25.0 | | | C |
+| Noise of VF - VR at rest, low range, 10 uHz to 1 MHz (mV rms) | 0.127 | 0.124 | 0.132 | H |
 
 The noise row is an estimate from ngspice's small-signal `.noise` analysis at the armed operating
 point, on the schematic. The lower end of the stage's trip offset, 70 mV, is more than 500 times the
 largest figure, so noise cannot trip the stage from rest. Noise of VF against VR, sections Results
 and What was not done, gives the details and the limits of that estimate.
+
+### Smallest waking edge and longest WAKE
+
+VF must rise by the stage's trip offset, about 0.1 V, before the stage can trip, so an edge at PIE
+smaller than that never wakes, however fast. An impact that returns as fast holds VF up only while
+it lasts, so it must also drive the impact kick, and the smallest impact that wakes is larger than
+the smallest step. A rising step that does not return leaves VF clamped above VDD until the sinks
+discharge it, and WAKE stays high all that time. The longest WAKE comes from the return edge of a
+falling impact, which the pad clamp turns into a rising step of about 0.9 V. Run M made these
+figures, each edge at 1e4 V/s from rest, 0.4 s after enable, on the low range, bisected to
+1 percent.
+
+STEPTABLE
 
 ### Threshold and current over temperature
 
@@ -239,9 +263,10 @@ the crossings of process, supply, temperature and passives of run G, the low-ran
 between 0.694 and 1.558 V/s. Choose the range so that every slope that must wake the host lies
 above these bands, and every slope that must not wake it lies below them.
 
-The channel bench changes RANGE while armed, 0.5 s after a wake and 0.5 s before the next ramp, and
-the next decision is right at every corner. Whether a change of RANGE alone can raise WAKE is not
-shown by any run, so change RANGE while EN is low, or ignore WAKE for 0.5 s after a change.
+You can change RANGE while armed. The channel, impact, margin, rail and drop benches each change
+RANGE with the patch still and watch WAKE from the change to the next event, 0.3 to 1 s, and the
+rows that hold WAKE low there are in the table of run A. RANGESENTENCE A change during a ramp
+switches the threshold in the middle of it, which no run shows.
 
 ### Enabling
 
@@ -249,8 +274,8 @@ Drive EN high to arm the macro. Starting from zero current, the reference comes 
 of its final current within 2 ms at every corner (0.56 ms at tt). VF and VR then climb to rest from
 below. Every threshold figure on this page uses a ramp that starts 0.4 s after EN rises, when VF and
 VR are within a few millivolts of rest, so allow 0.4 s after enable before you rely on the
-threshold. Enabling did not raise WAKE in any run. Drive EN low to power the macro down. WAKE is
-then held low.
+threshold. In run A every bench watches WAKE from the EN edge, and enabling raised it in none.
+Drive EN low to power the macro down. WAKE is then held low.
 
 ### Power sequencing
 
@@ -261,59 +286,90 @@ while VDDL rises. If your chip gates its 1.2 V domain while VDD stays up, the ma
 about 5 ms after VDDL starts to fall and arms again once VDDL returns with EN high, as after any
 enable, so allow 0.4 s again before you rely on the threshold.
 
-| Sequence figure | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| VDD current 20 to 45 ms after VDD rises in 1 ms with VDDL at 0 V (nA) | at most 10 | 0.0060 | 0.00022 | 0.25 | K |
-| Wakes while VDDL then rises in 1 ms with EN low, and after EN rises | 0 | 0 | 0 | 0 | K |
-| Wakes of a 2 V/s ramp after that | 1 | 1 | 1 | 1 | K |
-| Peak of WAKE while VDDL rises in 1 ms (V) | at most 0.3 | 0.00092 | 0.0045 | 0.00056 | K |
-| Wakes from a 20 ms loss of VDDL while armed until the next ramp | 0 | 0 | 0 | 0 | K |
-| Wakes of a 2 V/s ramp after VDDL returns | 1 | 1 | 1 | 1 | K |
-| EN_HV low after VDDL starts to fall (ms) | | 5.1 | 5.5 | 4.7 | K |
-| Wakes on a 0.6 V fall of VDD, 3.6 to 3.0 V in 10 ms, on each range, 10 mismatch samples | 0 | 0 | 0 | 0 | L |
-
-Run K is `signoff sim signoff/bobra.toml sequence channel --corner tt,slow,fast --samples 0` and run L is
-`signoff sim signoff/bobra.toml drop --corner tt,slow,fast --samples 10`, both on 2026-12-23 on the
-extracted core. The crossing of ss gates at 0 C with VDD at 3.6 V and VDDL at 1.08 V, where the
-clearing device has the least drive against the keeper, met every row of the sequence bench too
-(Corners, crossings and mismatch, section Power sequencing crossing).
+The rows of the sequence bench are in the table of run A. In single runs of `signoff sim
+signoff/bobra.toml sequence --corner tt,slow,fast --samples 0` on 2026-12-23, EN_HV fell 5.1, 5.5
+and 4.7 ms after VDDL started to fall at tt, slow and fast. The crossing of ss gates at 0 C with VDD
+at 3.6 V and VDDL at 1.08 V, where the clearing device has the least drive against the keeper, met
+every row of the sequence bench too (Corners, crossings and mismatch, section Power sequencing
+crossing).
 
 ### Reading the event counter
 
 rtl/bobra_counter.sv counts the impacts that WAKE reports, one count for each range, on a 1 kHz
-clock from the host. Connect WAKE to its wake input and RANGE to range_high. Both pass through a
-two-flop synchroniser, and a pulse is counted after three equal samples. An impact is counted 4 to
-5 ms after WAKE rises, into the count that RANGE selected 2 to 3 ms after that edge. A WAKE pulse
-of 3 ms or longer is always counted, and the macro holds WAKE high for at least 12 ms, so every wake
-counts once. Each count is 8 bits wide and holds at 255. reset_n clears both counts at once, and
-the counter leaves reset at the second rising clock edge after reset_n rises. BOBRA, section Event
-counter, gives the full timing.
+clock from the host. Connect WAKE to its wake input and RANGE to range_high. WAKE and RANGE each
+pass through a two-flop synchroniser. The debounce moves its level only after three equal
+synchronised samples, so a WAKE pulse that spans fewer than three rising clock edges is never
+counted, and a low gap that spans fewer than three edges joins two pulses into one impact. An
+impact is accepted when the debounced level rises, and RANGE as synchronised at that edge selects
+the count. Each count is 8 bits wide and holds at 255. reset_n clears the counter at once, without
+a clock, and its release takes effect at the second rising edge after reset_n rises. A WAKE pulse
+that is still high at release is a new rising level and counts once.
 
-| Counter figure | Value | Run |
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clock | input | 1 | 1 kHz counter clock |
+| reset_n | input | 1 | asynchronous reset, active low |
+| wake | input | 1 | WAKE of the macro, asynchronous |
+| range_high | input | 1 | level of RANGE, high for the high range, asynchronous |
+| count_low | output | 8 | impacts accepted on the low range, saturating at 255 |
+| count_high | output | 8 | impacts accepted on the high range, saturating at 255 |
+
+The edges count rising clock edges after the event.
+
+| Step | Edge | Time at 1 kHz |
 |---|---|---|
-| Failures of the self-checking testbench | 0 | `signoff sim signoff/bobra.toml logic`, 2026-12-22 |
-| Unknown outputs after reset | 0 | same run |
-| Violations after detailed routing | 0 | `signoff sim signoff/bobra.toml flow`, 2026-12-22 |
-| Worst setup slack, 5 percent derate (ns) | 799999.1 | same run, slow library corner |
-| Worst hold slack, 5 percent derate (ns) | 0.1246 | same run, fast library corner |
-| Die | 114.5 x 114.5 um, 25 flip-flops, 122 cells | same run |
+| first synchronised sample of a WAKE edge | 2nd | 1 to 2 ms |
+| third equal sample | 4th | 3 to 4 ms |
+| impact counted, or debounced level low again | 5th | 4 to 5 ms |
+| RANGE sample used for that count | 3rd | 2 to 3 ms |
+| counter out of reset after reset_n rises | 2nd | 1 to 2 ms |
+| WAKE pulse or gap always seen | | 3 ms or longer |
+| WAKE pulse or gap never seen | | shorter than 2 ms |
+
+The macro holds WAKE high for at least 12 ms, so every wake counts once. Between 2 and 3 ms a
+pulse counts or not with its phase against the clock.
+
+benches/logic/ holds the counter's two SystemVerilog benches, which run in Icarus Verilog
+(iverilog -g2012) by `make logic` and as the command bench logic. The testbench drives WAKE as the
+channel's stretched pulse and checks impacts on both ranges, the latency above, pulses and gaps over
+two and three edges, back-to-back impacts, a RANGE change before and after acceptance, reset during
+a pulse and saturation of both counts, and then runs 400 random pulses against a reference model
+with a fixed seed. It prints `failures = N`. The reset test asserts reset from the power-up state,
+during a pulse and with the clock held, and counts the unknown (x or z) outputs after reset as
+`reset_unknowns = N`. The planted fault counter_debounce_two takes the debounce down to two samples
+and must fail logic_bench.
+
+flow/run.sh takes the counter through the stock OpenROAD-flow-scripts flow under $FLOW_HOME, on
+ihp-sg13g2 and sg13g2_stdcell, with flow/config.mk and the 1 kHz constraints of
+flow/constraint.sdc. The flow repairs at the slow and fast library corners together. OpenSTA then
+times the final netlist with the flow's RC extraction at each corner alone, with every cell and
+wire delay derated by 5 percent (0.95 early, 1.05 late). scripts/flow_figures.py reads the router's
+violation count and the worst slacks from those reports. The run takes 2 to 3 minutes on one core.
+The flow's figures are rows of run A. In the run of `signoff sim signoff/bobra.toml flow` on
+2026-12-22 the setup slack was taken at the slow library corner (1.08 V, 125 C) on the count
+outputs against 200 us of output delay, the hold slack at the fast library corner (1.32 V, -40 C)
+on the synchroniser's second stage, and the die was 114.5 x 114.5 um with 25 flip-flops and 122
+cells.
 
 The cosim bench runs the counter in ngspice through d_cosim on the extracted core. After reset it
 counts one 20 V/s ramp on the high range, then one 1e3 V/s impact on each range with RANGE changed
-between them, with its 1 kHz clock running throughout. Every count was right at tt, slow and fast
-in run I.
+between them, with its 1 kHz clock running throughout. Its counts are rows of run A.
 
 ## Layout
 
 The detector, the diode array and the threshold stage are drawn. The reference and the level
-shifter are schematics, so the macro has no layout of its own yet. Layouts describes each drawing
-in a section of its own, with the block's own sign-off figures.
+shifter are schematics, so the macro has no layout of its own yet. Each drawn block is one Magic
+Tcl script under layout/, which places the kit's device generators and wires them by hand, and
+`make layout` writes the GDS into build/layout/. Each drawn block has a configuration of kind
+analog of its own under signoff/, in which `signoff run` checks DRC with the kit's KLayout deck,
+LVS with Magic and netgen, the C-only extraction and one row on the block alone. Layouts describes
+each drawing in a section of its own, with the block's own sign-off figures.
 
-| Block | Size (um) |
-|---|---|
-| bobra_detector | 60.3 x 64.2 |
-| bobra_diode_array | 50.4 x 60.6 |
-| bobra_threshold | 172.8 x 55.2 |
+| Block | Size (um) | Row of its own configuration |
+|---|---|---|
+| bobra_detector | 60.3 x 64.2 | Cc from PIE to VF, 4.4 to 5.7 pF |
+| bobra_diode_array | 50.4 x 60.6 | sink current of one cell, 4.5 to 6.5 pA, and the ratio of the range selections, 9.5 to 10.5 |
+| bobra_threshold | 172.8 x 55.2 | trip offset VF - VR, 70 to 150 mV |
 
 ![bobra_detector layout](layout/bobra_detector.png)
 
@@ -344,6 +400,12 @@ The mismatch and tolerance figures are in Corners, crossings and mismatch, secti
 Tolerance check. The crossings and their misses are in the same document, section Crossings.
 
 ## Making the figures
+
+The table of run A is written into this page and into BOBRA by scripts/results_tables.py, with
+`make results-tables RUN=build/signoff/bobra COMMIT=... DATE=...` after a clean-clone run of
+.ci/run, from the spec/values.csv and run logs of that run. Edit its lines in the script, never
+between its markers here. Run M is `signoff sim signoff/bobra.toml step --corner tt,slow,fast
+--samples 0`, which takes about 15 minutes of one core a corner.
 
 `make datasheet-data` runs C, D and E into build/ and takes about half an hour of one core. It
 needs the drawn blocks' GDS from `make layout`. `make datasheet-plots` then redraws Figures 1 to 4
