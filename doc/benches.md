@@ -53,7 +53,7 @@ ramp starts.
 | drop | a 0.6 V fall of VDD in 10 ms, 3.6 to 3.0 V at every corner, on each range, RANGE changed between them, with the patch still and 10 mismatch samples |
 | poweron | VDD rising in 1 ms with EN high, a dip to 1.5 V for 1 ms while armed, then a 2 V/s ramp |
 | sequence | VDD rising in 1 ms with VDDL absent, then VDDL, then EN and a 2 V/s ramp, then VDDL lost for 20 ms while armed and a 2 V/s ramp after it returns |
-| leakage | at the fast corner, the current onto VF from every block but the diodes and sinks against one cell's sink current, one run for each state of the leakage_vf row |
+| leakage | at the fast corner, the current onto VF from every block but the diodes and sinks against one cell's sink current, one run for each state: armed with VF at VDD - 0.03, 0.1, 0.2 and 0.3 V, and in power-down. Each run starts from its DC operating point and stops with an error when its currents are not settled |
 | cosim | the event counter in ngspice through d_cosim on the channel, after reset one 20 V/s ramp on the high range, then a 1e3 V/s impact on each range with RANGE changed between them |
 | step | the smallest impact and the smallest step at 1e4 V/s that wake, each bisected to 1 percent, and the longest WAKE, after a 1.5 V falling impact. It has no row and feeds the datasheet |
 | detector_cc, diode_array_current, threshold_trip | the rows of the drawn blocks' own configurations |
