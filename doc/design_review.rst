@@ -397,7 +397,11 @@ point on the smallest step that wakes.
        the impact kick can trip the stage. KICK rests at VSS, so VF must first lift it to the kick
        diode's conduction, and at tt a 1e4 V/s impact of up to 0.57 V did not wake.
      - medium
-     - KICKFIX
+     - None stands. Three attempts are recorded in the design failure Small fast impacts missed.
+       The third, a bias of about 17 pA on KICK with a 0.4 pF kick capacitor and a larger floor,
+       woke on the 0.3 V impact at every corner but woke on the 0.6 V supply fall in 6 of 10
+       mismatch samples at slow and lifted the low-range threshold at fast past the stretch row's
+       1.4 V/s, so the stage stays as it was and impact_small_wake stands on the pending list.
      - impact_small_quiet (0.05 V never wakes) and impact_small_wake (0.3 V wakes) at every
        corner, and the step bench for the datasheet's smallest waking impact and step and the
        longest WAKE

@@ -412,7 +412,8 @@ LINES = [
          Joined(Value("sequence_dropout_quiet"), Value("sequence_dropout_ramp"))),
     Line("Peak of WAKE while VDDL rises in 1 ms (mV)", "at most 300",
          Value("sequence_wake_peak"), unit="V", scale=1e3),
-    Line("Leakage onto VF (percent of one cell), each state in the order that the row's description lists",
+    Line("Leakage onto VF (percent of one cell), armed with VF at VDD - 0.03, 0.1, 0.2 and 0.3 V, "
+         "and in power-down",
          "at most 1",
          InOrder(Over("leakage_vf", "state")), corners=("fast",), unit="%"),
     Line("Model threshold against the transistors' (percent)", "-15 to 15",

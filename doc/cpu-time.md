@@ -25,12 +25,14 @@ was set to 1e-4. Each about doubles with reltol=1e-4.
 | rail, at three temperatures | 27 s |
 | leakage, at the fast corner | 365 s |
 
-The leakage bench holds VF by a source and lets each state settle for 0.1 s. With reltol=1e-4 a state
-takes 2 to 15 minutes of CPU time at the fast corner, so each state is a run of its own and the four
-run side by side (doc/failures/leakage-bench-time.md). Runs of `signoff sim signoff/bobra.toml leakage
---corner fast --at state=N` on 2026-12-22, on a machine shared with other simulations, took 17, 11,
-18 and 7 minutes of wall time for states 0 to 3. signoff starts the runs in the order
-of the rows, the locked rows first, so leakage_vf is the first of the project's own rows in
+The leakage bench holds VF by a source. Until 2026-12-23 each state settled for 0.1 s from an
+operating point that three of the armed runs reached only by ngspice's transient fallback, and with
+reltol=1e-4 the four states then took 754 s of CPU time together at the fast corner. Each run now
+starts from a DC operating point that gmin stepping reaches with 2,000 iterations a step, and lasts
+10 ms (Leakage bench started from the transient operating point, among the design failures). Runs of
+`signoff sim signoff/bobra.toml leakage --corner fast --samples 0 --at state=N` on 2026-12-23 took
+59, 25, 83, 48 and 30 s of CPU for states 0 to 4, 246 s together. signoff starts the runs in the
+order of the rows, the locked rows first, so leakage_vf is the first of the project's own rows in
 signoff/bobra.toml.
 
 A trial of the threshold bench at slow spends about two thirds of its CPU time in the 0.4 s from
