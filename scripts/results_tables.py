@@ -270,57 +270,50 @@ class Printed:
         return context.text(value)
 
 
-class Span:
-    """Least to greatest of a source, as 'A to B'"""
+class OfSource:
+    """A cell made from the values of one source"""
 
     def __init__(self, source):
         self.source = source
 
     def rows(self):
         return self.source.rows()
+
+
+class Span(OfSource):
+    """Least to greatest of a source, as 'A to B'"""
 
     def cell(self, corner, context):
         values = [value for _, value in self.source.numbers(corner, context)]
         return f"{context.text(min(values))} to {context.text(max(values))}"
 
 
-class InOrder:
+class InOrder(OfSource):
     """Every value of a source joined by ', ' in its order"""
-
-    def __init__(self, source):
-        self.source = source
-
-    def rows(self):
-        return self.source.rows()
 
     def cell(self, corner, context):
         return ", ".join(context.text(value) for _, value in self.source.numbers(corner, context))
 
 
-class Largest:
+class Worst(OfSource):
+    """One value of a source picked by a function, the worst of the row"""
+
+    def __init__(self, source, pick):
+        super().__init__(source)
+        self.pick = pick
+
+    def cell(self, corner, context):
+        return context.text(self.pick(value for _, value in self.source.numbers(corner, context)))
+
+
+def Largest(source):
     """The largest value of a source, the worst of a row limited by a max"""
-
-    def __init__(self, source):
-        self.source = source
-
-    def rows(self):
-        return self.source.rows()
-
-    def cell(self, corner, context):
-        return context.text(max(value for _, value in self.source.numbers(corner, context)))
+    return Worst(source, max)
 
 
-class Smallest:
+def Smallest(source):
     """The smallest value of a source, the worst of a row limited by a min"""
-
-    def __init__(self, source):
-        self.source = source
-
-    def rows(self):
-        return self.source.rows()
-
-    def cell(self, corner, context):
-        return context.text(min(value for _, value in self.source.numbers(corner, context)))
+    return Worst(source, min)
 
 
 class Joined:

@@ -132,7 +132,7 @@ named beside them, which run single benches.
 | E | `signoff sim signoff/bobra.toml supply --corner tt --at temp=0,27,70 --samples 0 --out build/datasheet_supply` | 2026-12-22 | extracted core |
 | G | `make -j5 crossings`, recorded in Corners, crossings and mismatch, section Crossings | 2026-12-22 | extracted core |
 | H | `make noise`, recorded in Noise of VF against VR | 2026-12-22 | schematic |
-| M | `signoff sim signoff/bobra.toml step --corner tt,slow,fast --samples 0` | STEPDATE | extracted core |
+| M | `signoff sim signoff/bobra.toml step --corner CORNER --samples 0`, one run a corner | 2026-12-23 | extracted core |
 
 Runs C to H were made on 2026-12-22, before the level shifter gained its VDDL-absent sense and the
 threshold stage its replica kick capacitor and its new hysteresis leg, and were not run again.
@@ -161,14 +161,25 @@ and What was not done, gives the details and the limits of that estimate.
 
 VF must rise by the stage's trip offset, about 0.1 V, before the stage can trip, so an edge at PIE
 smaller than that never wakes, however fast. An impact that returns as fast holds VF up only while
-it lasts, so it must also drive the impact kick, and the smallest impact that wakes is larger than
-the smallest step. A rising step that does not return leaves VF clamped above VDD until the sinks
+it lasts, so only the impact kick can trip the stage. KICK rests at VSS with no current, and VF must
+first lift it to the kick diode's conduction, so the smallest impact that wakes is about five times
+the smallest step. The project's row for a 0.3 V impact at 1e4 V/s is not met (Limits not met). A rising step that does not return leaves VF clamped above VDD until the sinks
 discharge it, and WAKE stays high all that time. The longest WAKE comes from the return edge of a
 falling impact, which the pad clamp turns into a rising step of about 0.9 V. Run M made these
 figures, each edge at 1e4 V/s from rest, 0.4 s after enable, on the low range, bisected to
 1 percent.
 
-STEPTABLE
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Largest impact that does not wake (V) | 0.569 | 0.518 | 0.469 |
+| Smallest impact that wakes (V) | 0.572 | 0.522 | 0.472 |
+| Largest step that does not wake (V) | 0.120 | 0.110 | 0.127 |
+| Smallest step that wakes (V) | 0.121 | 0.111 | 0.128 |
+| Longest WAKE, after a 1.5 V falling impact (s) | 0.543 | 0.945 | 0.206 |
+
+A step that does not return raises WAKE once, for up to a second at slow, so your host sees one
+wake and the event counter counts one. A rising step smaller than about 0.11 V never wakes,
+however fast it rises.
 
 ### Threshold and current over temperature
 
@@ -388,12 +399,15 @@ that `make layout` writes.
 
 ## Limits not met
 
-The first row stands on signoff's pending list as open. The second is a stretch row, which gates
-nothing, missed at two crossings outside CI.
+The first two items stand on signoff's pending list as open, and the third is a finding of the
+extraction on the same list. The fourth is a stretch row, which gates nothing, missed at two
+crossings outside CI.
 
 | Item | Limit | Best figure | State |
 |---|---|---|---|
+| impact_small_wake, a 0.3 V impact at 1e4 V/s that returns as fast wakes | 1 wake | 0 wakes at tt, slow and fast; smallest waking impact 0.57 V at tt (run M) | open after three recorded attempts on the impact kick (design failure Small fast impacts missed). The third woke at every corner but woke on the 0.6 V supply fall in 6 of 10 mismatch samples at slow and moved the low-range threshold at fast to 1.403 V/s, so it was not kept |
 | Mismatch runs of `make mismatch` | every sample meets its rows | every sample that ran met them, range ratio 8.94 to 11.06 over 99 samples at tt | 5 of 220 sample runs stopped with "Timestep too small" and gave no figure. Run again one at a time on 2026-12-23 after the hysteresis change, range ratio sample 23 at tt and margin samples 2, 7 and 8 and ramps samples 12, 21 and 24 at slow ran through, margin sample 14 at slow still stops, and the second stopped ramps sample, which the record does not name, was not run again |
+| Junction areas of the extracted threshold stage | none zero | the gate capacitor on A has as=0 and ps=0 and the one on Z carries its row's whole VDD diffusion | both at zero bias, so no figure moves. Not yet looked into |
 | Low-range threshold at the crossings, stretch | 0.7 to 1.4 V/s | 0.694 and 1.558 V/s | missed at ff with wcs passives and at ss with bcs passives |
 
 The mismatch and tolerance figures are in Corners, crossings and mismatch, sections Mismatch and
