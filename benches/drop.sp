@@ -47,6 +47,10 @@ tran 10m $&tend
 compose windowstarts values $&tenable $&tfall1 $&trise1 $&tswitch $&tfall2
 compose windowends values $&tfall1 $&trise1 $&tswitch $&tfall2 $&tend
 .include $ROOT/benches/wake_windows.inc
+
+* VF - VR at the end of the run, an analog figure beside the counts of mismatch samples
+let vfvrend = 1000 * (v(xchan.vf)[length(time)-1] - v(xchan.vr)[length(time)-1])
+echo "vf_vr_end_mv = $&vfvrend"
 let enable_wakes = windowwakes[0]
 let return_wakes = windowwakes[2]
 let fall_wakes = windowwakes[1] + windowwakes[4]

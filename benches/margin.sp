@@ -73,6 +73,10 @@ tran 10m $&tend
 compose windowstarts values $&tenable $&ta $&tb $&tc $&td $&te $&tf $&tswitch $&tg $&th $&ti $&tj $&tk $&tl
 compose windowends values $&ta $&tb $&tc $&td $&te $&tf $&tswitch $&tg $&th $&ti $&tj $&tk $&tl $&tend
 .include $ROOT/benches/wake_windows.inc
+
+* VF - VR at the end of the run, an analog figure beside the counts of mismatch samples
+let vfvrend = 1000 * (v(xchan.vf)[length(time)-1] - v(xchan.vr)[length(time)-1])
+echo "vf_vr_end_mv = $&vfvrend"
 let enable_wakes = windowwakes[0]
 let low_slow_wakes = windowwakes[1] + windowwakes[2] + windowwakes[3]
 let low_fast_wakes = windowwoke[4] + windowwoke[5] + windowwoke[6]

@@ -7,8 +7,6 @@
 *   windowwoke[k]   1 for a window that must wake, where WAKE rose once and fell again
 * A WAKE stuck high has no rise in a later window and is high at its end, so it scores as a wake
 * in a quiet window and as no wake in a window that must wake.
-* It also prints VF - VR at the end of the run, from the channel instance xchan, an analog figure
-* beside the counts that shows how mismatch samples differ.
 
 * rises of WAKE
 let wakehigh = v(wake) gt halfvddl
@@ -44,7 +42,3 @@ while window lt windowcount
   echo "window from $&windowstart s to $&windowend s: $&risecount rises, WAKE high at the end $&endhigh"
   let window = window + 1
 end
-
-* VF - VR at the end of the run
-let vfvrend = 1000 * (v(xchan.vf)[wakepoints-1] - v(xchan.vr)[wakepoints-1])
-echo "vf_vr_end_mv = $&vfvrend"

@@ -32,6 +32,8 @@ CHANNEL_INSTANCE = "xchan vdd vddl 0 pie en range wake bobra_channel"
 TRIP_STOP = "stop when v(xchan.xthreshold.a) lt $&tripdvdd"
 TRIP_DECISION = "let woke = v(xchan.xthreshold.a)[length(time) - 1] lt tripdvdd"
 RANGES = "while rsel lt 2"
+# signoff gives $ROOT to the decks it runs, and this script runs its own
+WINDOWS_INCLUDE = ".include $ROOT/benches/wake_windows.inc"
 
 # progress lines of the bisection and the WAKE record
 PROGRESS = re.compile(r"^range \d+ (trial|slope) ")
@@ -187,7 +189,8 @@ def thresholds(env, folder, deck, osdi=None, parameters=None, ranges=1):
     With ranges=1 only the low range is bisected, and with ranges=2 the high range follows.
     """
     includes = "\n".join([f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"])
-    replacements = [(RANGES, f"while rsel lt {ranges}")]
+    replacements = [(RANGES, f"while rsel lt {ranges}"),
+                    (WINDOWS_INCLUDE, f".include {ROOT / 'benches' / 'wake_windows.inc'}")]
     if osdi is None:
         replacements.append((CHANNEL_INCLUDE, f"{includes}\n.include {ROOT / 'spice' / 'bobra_channel.spice'}"))
     else:

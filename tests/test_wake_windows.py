@@ -23,8 +23,7 @@ def score(tmp_path, deck_text):
         name, _, values = line.partition(" ")
         if name in ("rises", "high", "wakes", "woke"):
             vectors[name] = [float(value) for value in values.split()]
-        if line.startswith("vf_vr_end_mv = "):
-            vectors["vf_vr_end_mv"] = float(line.split("=")[1])
+
     return result, vectors
 
 
@@ -38,8 +37,6 @@ def test_known_pattern(tmp_path):
     assert vectors["wakes"] == [0, 1, 2, 2, 0, 0]
     # a window that must wake needs one rise and WAKE low at its end
     assert vectors["woke"] == [0, 1, 0, 0, 0, 0]
-    # VF - VR of the divider, in mV
-    assert vectors["vf_vr_end_mv"] == pytest.approx(1000 / 3, rel=1e-3)
 
 
 def test_stuck_high_from_the_start(tmp_path):

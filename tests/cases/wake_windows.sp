@@ -10,14 +10,6 @@
 vwake wake 0 pwl(0 0 1.5 0 1.501 1.2 1.6 1.2 1.601 0 2.2 0 2.201 1.2 2.3 1.2 2.301 0 2.5 0 2.501 1.2
 + 2.6 1.2 2.601 0 3.5 0 3.501 1.2 4.5 1.2 4.501 0 5.5 0 5.501 0.5 5.6 0.5 5.601 0)
 rload wake 0 1k
-* VF and VR inside an instance xchan, as in the benches, at 2/3 and 1/3 V
-vtop top 0 1
-xchan top divider
-.subckt divider top
-rupper top vf 1k
-rmiddle vf vr 1k
-rlower vr 0 1k
-.ends divider
 .csparam halfvddl=0.6
 .control
 tran 10m 6

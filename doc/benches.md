@@ -31,9 +31,10 @@ the rises of WAKE through VDDL/2 and reads whether WAKE is still high at the win
 | must stay quiet | each rise, and one more if WAKE is still high at the end |
 | must wake | exactly one rise, with WAKE low again at the end |
 
-A WAKE that sticks high therefore fails both kinds of row. The include also prints vf_vr_end_mv,
-VF - VR at the end of the run, so that a bench run with mismatch samples prints an analog figure
-beside its counts, and signoff can see that the samples differ. The planted fault wake_latched, a keeper
+A WAKE that sticks high therefore fails both kinds of row. The drop, ramps and margin benches,
+which run with mismatch samples, also print vf_vr_end_mv, VF - VR at the end of the run, an analog
+figure beside their counts that lets signoff see that the samples differ. The model bench runs its
+own copy of the threshold bench and gives the include its path there. The planted fault wake_latched, a keeper
 that latches WAKE high, must fail the channel's function_typ row. The threshold bench stops each
 trial at the trip and not at WAKE, so it ends with an error when a trial trips or wakes before its
 ramp starts.
