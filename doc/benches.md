@@ -51,7 +51,7 @@ ramp starts.
 | supply | power-down current on both ranges, then armed current on both |
 | impact | a 0.05 V and a 0.3 V impact at 1e4 V/s from rest, then impacts of 1.5 V at 1e3, 1e4 and 1e5 V/s that return as fast, on each range, with RANGE changed between the ranges |
 | rail | a 0.2 V fall and rise of VDD in 10 ms on each range, RANGE changed between them, with the patch still, at 0, 27 and 70 C |
-| drop | a 0.6 V fall of VDD in 10 ms, 3.6 to 3.0 V at every corner, on each range, RANGE changed between them, with the patch still and 10 mismatch samples |
+| drop | a 0.6 V fall of VDD in 10 ms, 3.6 to 3.0 V at every corner, on each range, RANGE changed between them, with the patch still and 10 mismatch samples. The deck sets VDD itself, and `signoff sim` of it over several corners with `--samples 0` stops with "the deck of bench drop never uses {vdd}", so run it one corner at a time or with its samples |
 | poweron | VDD rising in 1 ms with EN high, a dip to 1.5 V for 1 ms while armed, then a 2 V/s ramp |
 | sequence | VDD rising in 1 ms with VDDL absent, then VDDL, then EN and a 2 V/s ramp, then VDDL lost for 20 ms while armed and a 2 V/s ramp after it returns |
 | leakage | at the fast corner, the current onto VF from every block but the diodes and sinks against one cell's sink current, one run for each state: armed with VF at VDD - 0.03, 0.1, 0.2 and 0.3 V, and in power-down. Each run starts from its DC operating point and stops with an error when its currents are not settled |

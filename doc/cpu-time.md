@@ -113,3 +113,27 @@ The supply drop bench runs in about 10 s of wall time a sample (`signoff sim sig
 drop --corner tt,slow,fast --samples 10`, 2026-12-23). After commit 547e6c4 its row runs its 10
 samples at slow and fast as well as at tt, which adds 20 such runs. The sequence bench took 2 to
 3 minutes of wall time a corner in single runs beside other simulations.
+
+## Runs with the WAKE windows
+
+Two clean-clone runs of .ci/run were made on 2026-12-23 after the benches began to count the rises
+of WAKE, with the leakage states started from a DC operating point, the planted fault wake_latched
+and `make channel` before `make test`. Each ran under the shell's `time`.
+
+| Commit | Wall time | CPU time, user plus system | make channel | make test | Rows | Faults | Verdict |
+|---|---|---|---|---|---|---|---|
+| 1047be8 | 2,242 s | 12,114 s | 141 s | | 1,725 s | 303 s | SIGNOFF FAIL, the model bench stopped on "Cannot read environmental variable ROOT" |
+| 4ac27a8 | 2,072 s | 11,134 s | 123 s | 1,946 s | 1,343 s | 540 s | SIGNOFF OPEN for bobra, with impact_small_wake on signoff/pending, SIGNOFF PASS for the three drawn blocks |
+
+Two or three single simulations of the step and model benches ran beside the first run for most
+of its length, on a machine of 8 cores, so its times are longer than a run alone would give. The
+second ran with nothing else on the machine. Its CPU time holds `make channel` too, one channel run
+at tt of about 120 s, so `make test` took about 11,000 s, under the 12,000 s that a machine of
+2 cores allows. There the simulations would take about 11,000 / 2 = 5,500 s, or 92 minutes, inside
+CI's 120 minutes.
+
+On 8 cores the second run took 34.5 minutes, over the 30-minute aim. Against the run on commit
+c7541c5 its rows took 32 s more and its faults 130 s more, most of that the channel run of the
+fault wake_latched, and `make channel` adds 123 s before `make test`. The leakage states took far
+less than before (Other benches).
+
