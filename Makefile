@@ -8,7 +8,10 @@ BENCH ?= channel
 CORNER ?= tt
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+# every drawn cell, the top cell last, since it reads the others' GDS
+# layout/helpers.tcl holds the procedures that the scripts share.
+CELL_SCRIPTS := $(filter-out helpers,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(filter-out bobra_channel,$(CELL_SCRIPTS)) $(filter bobra_channel,$(CELL_SCRIPTS))
 
 .PHONY: all test unit signoff channel bench lock clean layout layout-plots
 

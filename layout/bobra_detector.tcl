@@ -1,5 +1,7 @@
 # BOBRA detector layout
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 set cell bobra_detector
 set output build/layout
 
@@ -16,32 +18,6 @@ set ring_outer 10.78
 # park switch row, drain at x = 2
 set switch_y -32.2
 set switch_x [expr {2.0 + $contact_offset}]
-
-# Magic only prints a warning for an unknown layer, so check the name first.
-proc rectangle {layer x1 y1 x2 y2} {
-    if {[tech layers $layer] eq ""} {
-        error "unknown layer $layer"
-    }
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {generator name parameters} {
-    cellname create $name
-    pushstack $name
-    set parameters [dict merge [sg13g2::${generator}_defaults] $parameters]
-    set parameters [sg13g2::${generator}_check $parameters]
-    sg13g2::${generator}_draw $parameters
-    popstack
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
 
 proc build {} {
     global cell output half contact_offset ring_inner ring_outer switch_x switch_y
@@ -115,21 +91,8 @@ proc build {} {
     port_label VSS m1 [expr {$switch_x + 11.0}] [expr {$y - 0.6}] [expr {$switch_x + 11.9}] [expr {$y + 0.6}] 3
     port_label ENB_HV m2 [expr {$switch_x - 0.5}] [expr {$y - 1.8}] [expr {$switch_x + 0.5}] [expr {$y - 1.0}] 4
 
-    # report the size
-    select top cell
-    set bounds [box values]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    puts [format "cell %s is %.2f x %.2f um" $cell $width $height]
-
-    # write the GDS
-    file mkdir $output
-    gds write $output/$cell.gds
-    puts "wrote $output/$cell.gds"
+    # size and GDS
+    write_cell $cell $output
 }
 
-if {[catch build message]} {
-    puts stderr "layout of $cell failed: $message"
-    exit 1
-}
-quit -noprompt
+run_build $cell

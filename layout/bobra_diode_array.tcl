@@ -1,5 +1,7 @@
 # BOBRA diode array layout
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 set cell bobra_diode_array
 set output build/layout
 
@@ -56,57 +58,6 @@ set vdiode_bus {56.6 57.0}
 set clamp_enable_x 0.0
 set input_clamp_x 12.9
 set diode_clamp_x 16.5
-
-# Magic only prints a warning for an unknown layer, so check the name first.
-proc rectangle {layer x1 y1 x2 y2} {
-    if {[tech layers $layer] eq ""} {
-        error "unknown layer $layer"
-    }
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {generator name parameters} {
-    cellname create $name
-    pushstack $name
-    set parameters [dict merge [sg13g2::${generator}_defaults] $parameters]
-    set parameters [sg13g2::${generator}_check $parameters]
-    sg13g2::${generator}_draw $parameters
-    popstack
-}
-
-proc place {name instance x y} {
-    box values 0 0 0 0
-    getcell $name child 0 0 parent ${x}um ${y}um
-    identify $instance
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# via of one level, with pads on both metals
-# A 0.3 um cut box holds one 0.19 um cut. The 0.4 um pads meet the Metal2 to Metal4 area rule.
-proc via {level x y} {
-    set lower [expr {$level == 1 ? "m1" : "m$level"}]
-    set upper m[expr {$level + 1}]
-    rectangle $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rectangle $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rectangle via$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-# tap strip with its contacts and Metal1
-proc tap {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
-    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    rectangle $diffusion $x1 $y1 $x2 $y2
-    rectangle m1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rectangle $contact [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
-}
 
 proc build {} {
     global cell output pitch rows band_y band_segments sink_x diode_x select_x header_x header_y
@@ -380,21 +331,8 @@ proc build {} {
     port_label RANGE_HV m3 [expr {$range_x - 0.2}] 56.0 [expr {$range_x + 0.2}] 56.6 6
     port_label RANGEB_HV m3 [expr {$rangeb_x - 0.2}] 53.0 [expr {$rangeb_x + 0.2}] 53.6 7
 
-    # report the size
-    select top cell
-    set bounds [box values]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    puts [format "cell %s is %.2f x %.2f um" $cell $width $height]
-
-    # write the GDS
-    file mkdir $output
-    gds write $output/$cell.gds
-    puts "wrote $output/$cell.gds"
+    # size and GDS
+    write_cell $cell $output
 }
 
-if {[catch build message]} {
-    puts stderr "layout of $cell failed: $message"
-    exit 1
-}
-quit -noprompt
+run_build $cell

@@ -1,5 +1,7 @@
 # BOBRA threshold stage layout
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 set cell bobra_threshold
 set output build/layout
 
@@ -122,44 +124,6 @@ set pair_fingers {A B B A A B B A A B B A}
 set pair_width 12
 set pair_length 2
 
-# Magic only prints a warning for an unknown layer, so check the name first.
-proc rectangle {layer x1 y1 x2 y2} {
-    if {[tech layers $layer] eq ""} {
-        error "unknown layer $layer"
-    }
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {generator name parameters} {
-    cellname create $name
-    pushstack $name
-    set parameters [dict merge [sg13g2::${generator}_defaults] $parameters]
-    set parameters [sg13g2::${generator}_check $parameters]
-    sg13g2::${generator}_draw $parameters
-    popstack
-}
-
-proc place {name instance x y} {
-    box values 0 0 0 0
-    getcell $name child 0 0 parent ${x}um ${y}um
-    identify $instance
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# single-cut via, 0.2 um square
-# The wire on each side carries the 0.05 um end enclosure.
-proc via {level x y} {
-    rectangle via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # via stack from Metal3 to Metal5, under a TopMetal1 strap
 proc via_stack {x y} {
     rectangle m3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
@@ -177,16 +141,7 @@ proc kick_tab {x cap_y track_y} {
     rectangle m4 [expr {$x - 0.45}] [expr {$tab_y - 0.45}] [expr {$x + 0.45}] [expr {$tab_y + 0.45}]
     rectangle via4 [expr {$x - 0.25}] [expr {$tab_y - 0.25}] [expr {$x + 0.25}] [expr {$tab_y + 0.25}]
     rectangle m4 [expr {$x - 0.15}] [expr {$track_y - 0.15}] [expr {$x + 0.15}] $tab_y
-    via 3 $x $track_y
-}
-
-# tap strip with its contacts and Metal1
-proc tap {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
-    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    rectangle $diffusion $x1 $y1 $x2 $y2
-    rectangle m1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rectangle $contact [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
+    cut 3 $x $track_y
 }
 
 # widths of a row and of its tallest device
@@ -279,7 +234,7 @@ proc draw_row {kind facing x0 edge rail devices} {
                 set outer [expr {$pad_y + $side * 0.305}]
                 rectangle m1 [expr {$gate_x - $pad_half}] [expr {min($pad_y, $outer)}] [expr {$gate_x + $pad_half}] [expr {max($pad_y, $outer)}]
                 set via_y [expr {$pad_y + $side * 0.1}]
-                via 1 $gate_x $via_y
+                cut 1 $gate_x $via_y
                 lappend terminals [list $net $gate_x [expr {$via_y - $side * 0.15}]]
             }
         }
@@ -327,7 +282,7 @@ proc draw_stubs {terminals tracks} {
         set track_y [dict get $tracks $net]
         set end [expr {$track_y + ($track_y < $y ? -0.15 : 0.15)}]
         rectangle m2 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
-        via 2 $x $track_y
+        cut 2 $x $track_y
         add_span $net $track_y $x
     }
 }
@@ -445,7 +400,7 @@ proc build {} {
     for {set j 0} {$j <= $nf} {incr j} {
         set net [lindex $strips $j]
         set strip_x [expr {$pair_x + ($j - $nf / 2.0) * $pitch}]
-        via 2 $strip_x [dict get $line_y $net]
+        cut 2 $strip_x [dict get $line_y $net]
         add_span $net [dict get $line_y $net] $strip_x
     }
 
@@ -459,11 +414,11 @@ proc build {} {
         set gate_x [expr {$pair_x + ($k + 0.5 - $nf / 2.0) * $pitch}]
         switch [lindex $gates $k] {
             A {
-                via 2 $gate_x $pair_high_pad
+                cut 2 $gate_x $pair_high_pad
                 add_span VF $pair_high_pad $gate_x
             }
             B {
-                via 2 $gate_x $pair_low_pad
+                cut 2 $gate_x $pair_low_pad
                 add_span VR $pair_low_pad $gate_x
             }
             dummy {
@@ -486,9 +441,9 @@ proc build {} {
     foreach x [list $tap_left $tap_right] {
         tap n $x [expr {$rail_p1 - $tap_width / 2.0}] [expr {$x + $tap_width}] $tap_top
         set tap_x [expr {$x + $tap_width / 2.0}]
-        via 1 $tap_x $pair_y
+        cut 1 $tap_x $pair_y
         rectangle m2 [expr {$tap_x - 0.15}] [expr {$pair_y - 0.3}] [expr {$tap_x + 0.15}] [expr {$pair_y + 0.3}]
-        via 2 $tap_x $pair_y
+        cut 2 $tap_x $pair_y
         add_span VDD $pair_y $tap_x
     }
 
@@ -528,7 +483,7 @@ proc build {} {
     set replica_low [dict get $tracks_low2 KICKREPLICA]
     set replica_high [dict get $tracks_up2 KICKREPLICA]
     kick_tab $replica_x $cap_y $replica_low
-    via 3 $replica_x $replica_high
+    cut 3 $replica_x $replica_high
     add_span KICKREPLICA $replica_low $replica_x
     add_span KICKREPLICA $replica_high $replica_x
 
@@ -552,7 +507,7 @@ proc build {} {
         rectangle m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
         foreach y $heights {
             if {$y != $rail3} {
-                via 3 $x $y
+                cut 3 $x $y
                 add_span $net $y $x
             }
         }
@@ -573,7 +528,7 @@ proc build {} {
         }
         add_span VDD $y $vdd_strap_x
         add_span VDD $y $far
-        via 2 $vdd_strap_x $y
+        cut 2 $vdd_strap_x $y
     }
 
     # Metal3 tracks and lines
@@ -601,12 +556,12 @@ proc build {} {
     # rails out to the straps
     foreach y [list $rail_p1 $rail3] {
         rectangle m1 [expr {$vdd_strap_x - 0.3}] [expr {$y - 0.15}] [expr {$row_x + 0.1}] [expr {$y + 0.15}]
-        via 1 $vdd_strap_x $y
+        cut 1 $vdd_strap_x $y
     }
     rectangle m1 [expr {$n3_end - 0.1}] [expr {$rail3 - 0.15}] [expr {$vss_strap_x + 0.3}] [expr {$rail3 + 0.15}]
     rectangle m1 [expr {$n12_end - 0.1}] [expr {$rail2 - 0.15}] [expr {$vss_strap_x + 0.3}] [expr {$rail2 + 0.15}]
-    via 1 $vss_strap_x $rail3
-    via 1 $vss_strap_x $rail2
+    cut 1 $vss_strap_x $rail3
+    cut 1 $vss_strap_x $rail2
     rectangle m2 [expr {$vdd_strap_x - 0.3}] [expr {$rail3 - 0.3}] [expr {$vdd_strap_x + 0.3}] [expr {$rail_p1 + 0.3}]
     rectangle m2 [expr {$vss_strap_x - 0.3}] [expr {$rail3 - 0.3}] [expr {$vss_strap_x + 0.3}] [expr {$rail2 + 0.3}]
 
@@ -627,21 +582,8 @@ proc build {} {
     }
     port_label WAKE_HV m3 [expr {$wake_low - 0.15}] [expr {$wake_y - 0.15}] [expr {$wake_low + 0.5}] [expr {$wake_y + 0.15}] 8
 
-    # report the size
-    select top cell
-    set bounds [box values]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    puts [format "cell %s is %.2f x %.2f um" $cell $width $height]
-
-    # write the GDS
-    file mkdir $output
-    gds write $output/$cell.gds
-    puts "wrote $output/$cell.gds"
+    # size and GDS
+    write_cell $cell $output
 }
 
-if {[catch build message]} {
-    puts stderr "layout of $cell failed: $message"
-    exit 1
-}
-quit -noprompt
+run_build $cell
