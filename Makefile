@@ -12,6 +12,8 @@ PYTHON_EXE ?= python3
 # layout/helpers.tcl holds the procedures that the scripts share.
 CELL_SCRIPTS := $(filter-out helpers,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(filter-out bobra_channel,$(CELL_SCRIPTS)) $(filter bobra_channel,$(CELL_SCRIPTS))
+# cells with rhigh resistors, which get the nSD and EXTBlock layers that Magic leaves out
+RHIGH_CELLS := bobra_reference
 
 .PHONY: all test unit signoff channel bench lock clean layout layout-plots
 
@@ -61,6 +63,10 @@ layout:
 	  test -s build/layout/$$cell.gds \
 	    || { cat build/layout/$$cell.log; echo "layout/$$cell.tcl wrote no GDS"; exit 1; }; \
 	  grep -E '^(cell|wrote) ' build/layout/$$cell.log; \
+	  case " $(RHIGH_CELLS) " in *" $$cell "*) \
+	    $(PYTHON_EXE) layout/rhigh_layers.py build/layout/$$cell.gds \
+	      || { echo "layout/rhigh_layers.py failed on $$cell"; exit 1; };; \
+	  esac; \
 	done
 
 # layout plots for doc/layout
