@@ -418,7 +418,7 @@ proc build {} {
     # cell edges
     set cell_top [expr {$top_top + 0.9}]
     set rows_right [expr {$row_x + max($width_logic, $width_middle, $width_lower, $width_upper)}]
-    set right_trunk_x [expr {$rows_right + $well_margin + 1.5}]
+    set right_trunk_x [expr {$row_x + $lower_shift + max($width_lower, $width_upper) + $well_margin + 1.5}]
 
     # trunks
     puts "drawing the trunks"
