@@ -12,9 +12,10 @@ set output build/layout
 # port labels.
 
 # stage origin
-# The middle channel under the top row and the bottom row below it need 120 um.
+# The bottom row (75.06 um) and the middle channel (16 um) lie below the top row, so that the
+# reference's bottom edge is the macro's.
 set stage_x 122.84
-set stage_y 120.0
+set stage_y 91.06
 
 # array origin, its right edge 3 um left of the stage for the stage's VDD stack
 set array_x [expr {$stage_x - 28.69}]
@@ -60,19 +61,33 @@ set macro_right 437.2
 set pin_y [expr {$stage_y - 1.6}]
 set plane_high [expr {$stage_y - 2.2}]
 set plane_low [expr {$stage_y - 14.0}]
-set bias_tracks [dict create IS [expr {$stage_y - 3.2}] IPA [expr {$stage_y - 4.2}]]
+# IS lies below IPA, so that only the stage's IS line crosses IPA, on a Metal1 bridge.
+set bias_tracks [dict create IPA [expr {$stage_y - 4.2}] IS [expr {$stage_y - 5.2}]]
 set logic_tracks [dict create ENB_HV [expr {$stage_y - 7.0}] EN_HV [expr {$stage_y - 7.8}] WAKE_HV [expr {$stage_y - 8.6}] \
     ABSENT [expr {$stage_y - 9.4}] RANGE_HV [expr {$stage_y - 10.2}] RANGEB_HV [expr {$stage_y - 11.0}]]
 
-# right end of the logic lane, over the level shifter's place
-set logic_end 420.0
+# bottom row, top edges 16 um under the stage's origin
+# The reference sits under the VF side and the stage, its bias and enable pins at its left end.
+# The level shifter sits at the right, 0.8 um short of the right wall, so that its range pins end
+# under the logic column.
+set row_top [expr {$stage_y - 16.0}]
+set reference_x 4.0
+set reference_y [expr {$row_top - 74.61}]
+set shift_x 368.0
+set shift_y [expr {$row_top - 42.26}]
+
+# pin stacks of the bottom row, between its top edge and the plane
+set row_pin_y [expr {$row_top + 0.8}]
 
 # supply straps on TopMetal2, across the whole macro
-# VDD lies over the leaves' VDD stacks, one VSS strap over the top channel and one over the
-# middle channel.
+# VDD lies over the top row's VDD stacks, VSS over the top channel and over the middle channel,
+# and a VDD and a VSS strap over the bottom row's stacks. Straps wider than 5 um keep 5 um from
+# their neighbours (TM2.bR).
 set vdd_strap [list [expr {$stage_y + 35.0}] [expr {$stage_y + 43.0}]]
 set vss_strap_top [list [expr {$stage_y + 58.5}] [expr {$stage_y + 68.5}]]
-set vss_strap_middle [list [expr {$stage_y - 13.0}] [expr {$stage_y - 3.0}]]
+set vss_strap_middle [list [expr {$stage_y - 8.0}] [expr {$stage_y - 3.0}]]
+set vdd_strap_bottom [list [expr {$stage_y - 21.5}] [expr {$stage_y - 16.5}]]
+set vss_strap_bottom [list [expr {$stage_y - 54.0}] [expr {$stage_y - 45.0}]]
 
 # mirror image of x about the axis
 proc mirror {x} {
@@ -128,16 +143,38 @@ proc net_label {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# centre of a leaf port's label, in the top cell
+# Both bottom leaves label their signal ports on Metal2 lines 0.3 um wide.
+proc pin_x {instance name} {
+    findlabel $instance/$name
+    lassign [box values] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# Metal2 from a bottom-row pin up to a stack at the pin height
+proc pin_stub {x y} {
+    global row_top
+    rectangle m2 [expr {$x - 0.15}] [expr {$row_top - 0.3}] [expr {$x + 0.15}] $y
+}
+
+# bottom-row supply strap out past a leaf's side on Metal3, up to a TopMetal2 strap
+# edge lies 0.5 um inside the leaf, on its strap, and the stack sits at x outside.
+proc strap_out {edge x low high} {
+    rectangle m3 [expr {min($edge, $x - 1.0)}] $low [expr {max($edge, $x + 1.0)}] $high
+    stack $x [expr {($low + $high) / 2.0}] 3 7
+}
+
 proc build {} {
     global cell output stage_x stage_y array_x array_y detector_x detector_y axis
     global band_low band_high shield_low shield_high strip_low strip_high top_tracks wall column macro_right
-    global pin_y plane_high plane_low bias_tracks logic_tracks logic_end vdd_strap vss_strap_top vss_strap_middle
+    global pin_y plane_high plane_low bias_tracks logic_tracks vdd_strap vss_strap_top vss_strap_middle
+    global row_top reference_x reference_y shift_x shift_y row_pin_y vdd_strap_bottom vss_strap_bottom
 
     # leaves, read as they are
     # readonly keeps the layers that Magic does not draw itself.
     puts "reading the leaves from $output"
     gds readonly true
-    foreach leaf {bobra_detector bobra_diode_array bobra_threshold} {
+    foreach leaf {bobra_level_shift bobra_reference bobra_detector bobra_diode_array bobra_threshold} {
         if {![file exists $output/$leaf.gds]} {
             error "no $output/$leaf.gds, make layout builds the leaves first"
         }
@@ -154,6 +191,11 @@ proc build {} {
     instance bobra_threshold xthreshold $stage_x $stage_y
     instance bobra_diode_array xarrayreplica [mirror $array_x] $array_y h
     instance bobra_detector xdetectorreplica [mirror $detector_x] $detector_y h
+
+    # bottom row
+    puts "placing the bottom row"
+    instance bobra_reference xreference $reference_x $reference_y
+    instance bobra_level_shift xshift $shift_x $shift_y
 
     # VF and VR bands on TopMetal1
     # Each band joins its detector's inner upper plate, runs over its array, and ends on the
@@ -230,12 +272,29 @@ proc build {} {
         stack $x $y 4 5
     }
 
+    # bottom-row pins, found by their labels
+    set reference_pins [dict create]
+    foreach net {IPA IS EN_HV ENB_HV ABSENT} {
+        dict set reference_pins $net [pin_x xreference $net]
+    }
+    set shift_pins [dict create]
+    foreach net {ABSENT WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV VDDL EN RANGE WAKE} {
+        dict set shift_pins $net [pin_x xshift $net]
+    }
+
     # stage IS trunk, up from the bias lane
+    # IS crosses the IPA track on a Metal1 bridge under it.
     set is_x [expr {$stage_x + 7.2}]
     set is_track [dict get $bias_tracks IS]
+    set ipa_track [dict get $bias_tracks IPA]
     rectangle m4 [expr {$is_x - 0.15}] [expr {$pin_y - 0.2}] [expr {$is_x + 0.15}] [expr {$stage_y + 0.1}]
     stack $is_x $pin_y 2 4
-    rectangle m2 [expr {$is_x - 0.15}] $is_track [expr {$is_x + 0.15}] $pin_y
+    set bridge_low $is_track
+    set bridge_high [expr {$ipa_track + 0.6}]
+    stack $is_x $bridge_low 1 2
+    rectangle m1 [expr {$is_x - 0.2}] $bridge_low [expr {$is_x + 0.2}] $bridge_high
+    stack $is_x $bridge_high 1 2
+    rectangle m2 [expr {$is_x - 0.15}] $bridge_high [expr {$is_x + 0.15}] $pin_y
 
     # VSS wire between the EN_HV and IS trunks below the stage
     # The stage's trunks lie 2.4 um apart, and a wire on the plane keeps EN_HV's edges off IS.
@@ -255,22 +314,61 @@ proc build {} {
 
     # arrays' IPA lines, up from the bias lane
     set ipa_x [expr {$array_x + 11.65}]
-    set ipa_track [dict get $bias_tracks IPA]
     mirrored m2 [expr {$ipa_x - 0.15}] [expr {$ipa_track - 0.15}] [expr {$ipa_x + 0.15}] [expr {$array_y - 1.2}]
 
+    # reference's bias pins up to the bias lane, under the plane
+    foreach net {IPA IS} {
+        set x [dict get $reference_pins $net]
+        pin_stub $x [dict get $bias_tracks $net]
+    }
+
+    # VSS wire between the reference's IS and EN_HV pins, up to the plane
+    # These pins lie 2.4 um apart, and the wire keeps EN_HV's stack off IS.
+    set x [expr {([dict get $reference_pins IS] + [dict get $reference_pins EN_HV]) / 2.0}]
+    rectangle m2 [expr {$x - 0.15}] [expr {$row_top - 0.3}] [expr {$x + 0.15}] [expr {$plane_low + 0.4}]
+    stack $x [expr {$plane_low + 0.2}] 2 3
+
     # bias lane on Metal2
-    rectangle m2 [expr {$ipa_x - 0.15}] [expr {$ipa_track - 0.15}] [mirror [expr {$ipa_x - 0.15}]] [expr {$ipa_track + 0.15}]
-    rectangle m2 [expr {$is_x - 0.15}] [expr {$is_track - 0.15}] [expr {$is_x + 0.15}] [expr {$is_track + 0.15}]
+    set left [dict get $reference_pins IPA]
+    rectangle m2 [expr {$left - 0.15}] [expr {$ipa_track - 0.15}] [expr {[mirror $ipa_x] + 0.15}] [expr {$ipa_track + 0.15}]
+    set left [dict get $reference_pins IS]
+    rectangle m2 [expr {$left - 0.15}] [expr {$is_track - 0.15}] [expr {$is_x + 0.15}] [expr {$is_track + 0.15}]
+
+    # bottom-row logic pins up to the logic lane on Metal5
+    set lane_pins [dict create ENB_HV [list $tab_x [mirror $tab_x] [expr {$stage_x + 4.0}]] \
+        EN_HV [list [expr {$stage_x + 4.8}]] WAKE_HV [list $wake_x] ABSENT {} RANGE_HV {} RANGEB_HV {}]
+    foreach pins [list $reference_pins $shift_pins] {
+        dict for {net x} $pins {
+            if {![dict exists $logic_tracks $net]} {
+                continue
+            }
+            set y [dict get $logic_tracks $net]
+            pin_stub $x $row_pin_y
+            stack $x $row_pin_y 2 5
+            rectangle m5 [expr {$x - 0.15}] $row_pin_y [expr {$x + 0.15}] $y
+            stack $x $y 4 5
+            dict lappend lane_pins $net $x
+        }
+    }
 
     # logic lane on Metal4
-    # Each track runs from its leftmost pin to the level shifter's place or to the logic column.
-    # ABSENT joins only the bottom row, and the range lines start at the level shifter.
-    set lane_left [dict create ENB_HV $tab_x EN_HV [expr {$stage_x + 4.8}] WAKE_HV $wake_x \
-        RANGE_HV $logic_end RANGEB_HV $logic_end]
-    dict for {net left} $lane_left {
+    # Each track runs between its outermost pins, and the range lines and ENB_HV on to the column.
+    set lane_spans [dict create]
+    dict for {net places} $lane_pins {
+        if {[dict exists $column $net]} {
+            lappend places [dict get $column $net]
+        }
         set y [dict get $logic_tracks $net]
-        set right [expr {[dict exists $column $net] ? [dict get $column $net] : $logic_end}]
-        rectangle m4 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+        set left [tcl::mathfunc::min {*}$places]
+        set right [tcl::mathfunc::max {*}$places]
+        rectangle m4 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+        dict set lane_spans $net [list $left $right]
+    }
+
+    # level shifter's 1.2 V pins down to the macro's bottom edge
+    foreach net {VDDL EN RANGE WAKE} {
+        set x [dict get $shift_pins $net]
+        rectangle m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$shift_y + 0.3}]
     }
 
     # logic column up the right edge on Metal3, to the top channel
@@ -306,7 +404,7 @@ proc build {} {
 
     # supplies
     puts "drawing the supply straps and stacks"
-    foreach strap [list $vdd_strap $vss_strap_top $vss_strap_middle] {
+    foreach strap [list $vdd_strap $vss_strap_top $vss_strap_middle $vdd_strap_bottom $vss_strap_bottom] {
         rectangle m7 0 [lindex $strap 0] $macro_right [lindex $strap 1]
     }
 
@@ -327,9 +425,33 @@ proc build {} {
         mirrored_stack $x $strip_middle 5 7
     }
 
+    # VDD straps of the two rows joined on TopMetal1, in the gaps beside the stage
+    # The links pass under the middle VSS strap.
+    set link_x [expr {$stage_x - 3.0}]
+    set link_low [expr {[lindex $vdd_strap_bottom 0] + 2.5}]
+    mirrored m6 [expr {$link_x - 0.82}] [expr {$link_low - 0.95}] [expr {$link_x + 0.82}] $stage_vdd_y
+    mirrored_stack $link_x $link_low 6 7
+    stack [mirror $link_x] $stage_vdd_y 6 7
+
     # middle plane up to the middle strap at both ends of the macro
-    set plane_stack_y [expr {$stage_y - 5.0}]
+    set plane_stack_y [expr {$stage_y - 5.5}]
     mirrored_stack 3.5 $plane_stack_y 3 7
+
+    # bottom row's Metal3 straps out at both sides of each leaf
+    # Both leaves use Metal4 inside, so the stacks stand outside them.
+    set reference_right [expr {$reference_x + 289.28}]
+    set shift_left [expr {$shift_x + 0.35}]
+    set shift_right [expr {$shift_x + 64.41}]
+    foreach {low high} [list [expr {$reference_y + 71.51}] [expr {$reference_y + 73.91}] \
+        [expr {$reference_y + 37.75}] [expr {$reference_y + 40.15}]] {
+        strap_out [expr {$reference_x + 0.5}] 2.0 $low $high
+        strap_out [expr {$reference_right - 0.5}] [expr {$reference_right + 2.7}] $low $high
+    }
+    foreach {low high} [list [expr {$shift_y + 37.12}] [expr {$shift_y + 39.12}] \
+        [expr {$shift_y + 8.14}] [expr {$shift_y + 11.34}]] {
+        strap_out [expr {$shift_left + 0.5}] [expr {$shift_left - 2.4}] $low $high
+        strap_out [expr {$shift_right - 0.5}] [expr {$shift_right + 2.4}] $low $high
+    }
 
     # labels
     puts "labelling the pins and the inner nets"
@@ -337,15 +459,21 @@ proc build {} {
     port_label VDD m7 0 [lindex $vdd_strap 0] $macro_right [lindex $vdd_strap 1] 1
     port_label VSS m7 0 [lindex $vss_strap_top 0] $macro_right [lindex $vss_strap_top 1] 3
     port_label VSS m7 0 [lindex $vss_strap_middle 0] $macro_right [lindex $vss_strap_middle 1] 3
+    port_label VDD m7 0 [lindex $vdd_strap_bottom 0] $macro_right [lindex $vdd_strap_bottom 1] 1
+    port_label VSS m7 0 [lindex $vss_strap_bottom 0] $macro_right [lindex $vss_strap_bottom 1] 3
     port_label PIE m5 0 [expr {$detector_y - 1.0}] 1.0 [expr {$detector_y + 1.0}] 4
+    foreach net {VDDL EN RANGE WAKE} index {2 5 6 7} {
+        set x [dict get $shift_pins $net]
+        port_label $net m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 1.0 $index
+    }
     set gap_x [expr {$stage_x - 3.0}]
     net_label VF m6 [expr {$gap_x - 0.5}] $band_low [expr {$gap_x + 0.5}] $band_high
     net_label VR m6 [expr {[mirror $gap_x] - 0.5}] $band_low [expr {[mirror $gap_x] + 0.5}] $band_high
     net_label IPA m2 [expr {$ipa_x + 10.0}] [expr {$ipa_track - 0.15}] [expr {$ipa_x + 11.0}] [expr {$ipa_track + 0.15}]
     net_label IS m2 [expr {$is_x - 0.15}] [expr {$is_track - 0.15}] [expr {$is_x + 0.15}] [expr {$is_track + 0.15}]
-    foreach net {ENB_HV EN_HV WAKE_HV} {
+    dict for {net span} $lane_spans {
         set y [dict get $logic_tracks $net]
-        set x [expr {$logic_end - 2.0}]
+        set x [expr {[lindex $span 0] + 1.0}]
         net_label $net m4 $x [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
     }
     dict for {net y} $top_tracks {
@@ -359,7 +487,8 @@ proc build {} {
     # LEF abstract
     # Supply pins carry their use, or a chip's power grid leaves them unconnected. -hide writes
     # one obstruction a layer over all but the pins.
-    foreach {name use class} {VDD power inout VSS ground inout PIE analog input} {
+    foreach {name use class} {VDD power inout VDDL power inout VSS ground inout PIE analog input
+        EN signal input RANGE signal input WAKE signal output} {
         findlabel $name
         port use $use
         port class $class
