@@ -404,6 +404,12 @@ proc build {} {
 
     # supplies
     puts "drawing the supply straps and stacks"
+
+    # TopMetal2 obstruction over the whole macro, which the straps then replace
+    # It goes into the LEF alone, not into the GDS, and keeps a chip's signals off VF and VR. The
+    # kit's tech file locks the obstruction types, so the script unlocks this one.
+    tech unlock obsm7
+    rectangle obsm7 0 0 $macro_right [lindex $vss_strap_top 1]
     foreach strap [list $vdd_strap $vss_strap_top $vss_strap_middle $vdd_strap_bottom $vss_strap_bottom] {
         rectangle m7 0 [lindex $strap 0] $macro_right [lindex $strap 1]
     }
