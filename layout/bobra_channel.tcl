@@ -68,8 +68,8 @@ set logic_tracks [dict create ENB_HV [expr {$stage_y - 7.0}] EN_HV [expr {$stage
 
 # bottom row, top edges 16 um under the stage's origin
 # The reference sits under the VF side and the stage, its bias and enable pins at its left end.
-# The level shifter sits at the right, 0.8 um short of the right wall, so that its range pins end
-# under the logic column.
+# The level shifter sits at the right under the VR side, its range pins 3 um left of the logic
+# column.
 set row_top [expr {$stage_y - 16.0}]
 set reference_x 4.0
 set reference_y [expr {$row_top - 74.61}]
@@ -144,10 +144,15 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 # centre of a leaf port's label, in the top cell
-# Both bottom leaves label their signal ports on Metal2 lines 0.3 um wide.
+# Both bottom leaves label their signal ports on Metal2 lines 0.3 um wide. findlabel leaves the
+# box where it was when it finds no label, so the box starts empty and must move.
 proc pin_x {instance name} {
+    box values 0 0 0 0
     findlabel $instance/$name
     lassign [box values] x1 y1 x2 y2
+    if {$x1 == 0 && $y1 == 0 && $x2 == 0 && $y2 == 0} {
+        error "no label $name in $instance"
+    }
     return [expr {($x1 + $x2) / 2.0}]
 }
 
@@ -444,7 +449,7 @@ proc build {} {
     mirrored_stack 3.5 $plane_stack_y 3 7
 
     # bottom row's Metal3 straps out at both sides of each leaf
-    # Both leaves use Metal4 inside, so the stacks stand outside them.
+    # The straps span each leaf's width, and the stacks stand just outside its sides.
     set reference_right [expr {$reference_x + 289.28}]
     set shift_left [expr {$shift_x + 0.35}]
     set shift_right [expr {$shift_x + 64.41}]

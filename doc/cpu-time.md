@@ -137,3 +137,23 @@ c7541c5 its rows took 32 s more and its faults 130 s more, most of that the chan
 fault wake_latched, and `make channel` adds 123 s before `make test`. The leakage states took far
 less than before (Other benches).
 
+## Whole macro extracted
+
+Every row now runs on the flat extraction of bobra_channel, which holds the drawn reference and
+level shifter and the wiring between the blocks. Three runs of `signoff sim CONFIG channel --corner
+tt --samples 0` on 2026-12-23 took this CPU time (user plus system). The first ran signoff/bobra.toml
+in a copy of commit 4a15ac9, the second a copy of today's signoff/bobra.toml without its
+bobra_channel entry, and the third signoff/bobra.toml itself.
+
+| Netlists of the channel | CPU time |
+|---|---|
+| detector, diode array and threshold stage extracted one by one, reference and level shifter as schematics with estimated wire loads (commit 4a15ac9) | 119 s |
+| all five leaves extracted one by one, with no wiring between them | 163 s |
+| the flat extraction of the whole macro | 215 s |
+
+The drawn reference and level shifter bring more devices and nodes, since the extraction carries
+each finger and every dummy, and the wiring between the blocks couples their nets. The channel
+bench thus takes 1.8 times its former CPU time. If every row scales alike, a whole `make test` no
+longer stays under the 12,000 s of CPU time that it is held to, so measure the next clean-clone
+run.
+
