@@ -157,3 +157,8 @@ bench thus takes 1.8 times its former CPU time. If every row scales alike, a who
 longer stays under the 12,000 s of CPU time that it is held to, so measure the next clean-clone
 run.
 
+The row of the whole macro's own configuration, benches/range_toggle.sp, simulates 0.24 s. A run at
+tt took 43 s of CPU time on the flat extraction (`signoff sim signoff/bobra_channel.toml
+range_toggle --corner tt --samples 0`, 2026-12-23), so its three corners add about 130 s to
+`make test`.
+

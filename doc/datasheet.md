@@ -61,17 +61,17 @@ stays low while VDDL rises.
 ## Blocks
 
 Each block is one hand-written SPICE file under spice/, with the reason for each size beside the
-device. spice/bobra_channel.spice is the top level. It carries the estimated wire loads of the
-nets of the two blocks that are not drawn, one group for each. The three drawn blocks bring their
-extracted capacitance instead.
+device. spice/bobra_channel.spice is the top level. Every block is drawn, and the top cell
+bobra_channel places and wires all seven instances, so the macro's flat extraction carries the
+blocks' capacitance and the wiring between them, and the top level carries no estimated wire load.
 
 | Block | Contents | Drawn |
 |---|---|---|
-| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT), IS (0.73 nA, CTAT) and the pull-up of the VDDL-absent sense (about 30 pA) | no |
+| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT), IS (0.73 nA, CTAT) and the pull-up of the VDDL-absent sense (about 30 pA) || yes |
 | bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch | yes |
 | bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node, pass switches to VF for segments 1, 2 and 8, diode header, sink mirror input | yes |
 | bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis leg switched at its source, replica floor, impact kick and its replica on VR, bias hold, starved inverters, wake stretcher | yes |
-| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, VDDL-absent sense that holds them in power-down, down-shifter for WAKE held low while VDDL rises | no |
+| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, VDDL-absent sense that holds them in power-down, down-shifter for WAKE held low while VDDL rises || yes |
 
 The 4-cell segment of the diode array is drawn and biased for the matching of the others, and for a
 later trim or third range, but has no switch to VF.
