@@ -20,12 +20,6 @@ xarrayreplica VDD VSS VR IPA ENB_HV RANGE_HV RANGEB_HV bobra_diode_array
 * trip decision
 xthreshold VDD VSS VF VR IS EN_HV ENB_HV WAKE_HV bobra_threshold
 
-* estimated wire loads of bobra_reference
-xwirereferenceipa IPA VSS cparasitic c=20f
-xwirereferenceis IS VSS cparasitic c=10f
-xwirereferenceen EN_HV VSS cparasitic c=20f
-xwirereferenceabsent ABSENT VSS cparasitic c=10f
-
 * estimated wire loads of bobra_level_shift
 xwireshiften EN_HV VSS cparasitic c=20f
 xwireshiftenb ENB_HV VSS cparasitic c=20f
