@@ -270,7 +270,7 @@ build/model_temperature_%.log: FORCE
 # threshold benches run at tt over temperature through signoff sim, each in its own folder.
 .PHONY: datasheet-data datasheet-plots
 DATASHEET_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-DATASHEET_DRAWN := bobra_detector bobra_diode_array bobra_threshold
+DATASHEET_DRAWN := bobra_reference bobra_detector bobra_diode_array bobra_threshold
 DATASHEET_TEMPS ?= 0,27,70
 DATASHEET_RECORDS := build/datasheet/impact.csv build/datasheet/delay.csv
 DATASHEET_LOGS := build/datasheet_supply.log build/datasheet_threshold.log
@@ -310,7 +310,6 @@ build/datasheet/impact/impact.log: FORCE
 	    test -s $(@D)/extracted/$$cell.spice || { echo "signoff extract wrote no $$cell.spice" >&2; exit 1; }; \
 	    echo ".include $(CURDIR)/$(@D)/extracted/$$cell.spice"; \
 	  done; \
-	  echo ".include $(CURDIR)/spice/bobra_reference.spice"; \
 	  echo ".include $(CURDIR)/spice/bobra_level_shift.spice"; } > $(@D)/cells.spice
 	@{ echo "set num_threads=1"; \
 	  echo "set ng_nomodcheck"; \
