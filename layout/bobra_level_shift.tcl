@@ -92,7 +92,8 @@ set left_trunks {VDDL 0.0 EN 0.7 RANGE 1.4 WAKE 2.1 ENLOWB 2.8 RANGELOWB 3.5 WAK
 set right_trunks {ABSENT 0.0 ABSENTB 1.2 WAKE_HV 2.4 EN_HV 4.8 ENB_HV 7.2 RANGE_HV 9.6 RANGEB_HV 12.0}
 set bottom_pins {VDDL EN RANGE WAKE}
 set top_pins {ABSENT WAKE_HV EN_HV ENB_HV RANGE_HV RANGEB_HV}
-set left_trunk_x 0.5
+# The first left trunk's edge is the cell's left edge.
+set left_trunk_x 0.15
 set trunk_width 0.3
 
 # spacings, in um
@@ -105,7 +106,11 @@ set track_pitch 0.6
 set pad_clearance 0.9
 set well_margin 0.8
 set well_space 1.8
-set row_x 6.0
+set row_x 5.65
+
+# The lower pMOS row starts 1.6 um right of the nMOS row, where no wire of one row meets a wire of
+# the other in the middle channel (Metal2 wires of both rows meeting in the level shifter's middle
+# channel, among the design failures).
 set lower_shift 1.6
 
 # A strip's wire to its track stays 0.45 um from the gate's, so that Metal2 keeps 0.25 um at the

@@ -26,12 +26,4 @@ xwirereferenceis IS VSS cparasitic c=10f
 xwirereferenceen EN_HV VSS cparasitic c=20f
 xwirereferenceabsent ABSENT VSS cparasitic c=10f
 
-* estimated wire loads of bobra_level_shift
-xwireshiften EN_HV VSS cparasitic c=20f
-xwireshiftenb ENB_HV VSS cparasitic c=20f
-xwireshiftwake WAKE_HV VSS cparasitic c=10f
-xwireshiftrange RANGE_HV VSS cparasitic c=20f
-xwireshiftrangeb RANGEB_HV VSS cparasitic c=20f
-xwireshiftabsent ABSENT VSS cparasitic c=10f
-
 .ends bobra_channel

@@ -57,7 +57,7 @@ ramp starts.
 | leakage | at the fast corner, the current onto VF from every block but the diodes and sinks against one cell's sink current, one run for each state: armed with VF at VDD - 0.03, 0.1, 0.2 and 0.3 V, and in power-down. Each run starts from its DC operating point and stops with an error when its currents are not settled |
 | cosim | the event counter in ngspice through d_cosim on the channel, after reset one 20 V/s ramp on the high range, then a 1e3 V/s impact on each range with RANGE changed between them |
 | step | the smallest impact and the smallest step at 1e4 V/s that wake, each bisected to 1 percent, and the longest WAKE, after a 1.5 V falling impact. It has no row and feeds the datasheet |
-| detector_cc, diode_array_current, threshold_trip | the rows of the drawn blocks' own configurations |
+| detector_cc, diode_array_current, threshold_trip, level_shift_absent | the rows of the drawn blocks' own configurations |
 | datasheet_impact | one impact and WAKE delay against slope at tt, run by `make datasheet-data` outside signoff |
 | noise | the noise of VF against VR at rest, run by `make noise` outside signoff |
 
