@@ -410,11 +410,6 @@ proc build {} {
     # supplies
     puts "drawing the supply straps and stacks"
 
-    # TopMetal2 obstruction over the whole macro, which the straps then replace
-    # It goes into the LEF alone, not into the GDS, and keeps a chip's signals off VF and VR. The
-    # kit's tech file locks the obstruction types, so the script unlocks this one.
-    tech unlock obsm7
-    rectangle obsm7 0 0 $macro_right [lindex $vss_strap_top 1]
     foreach strap [list $vdd_strap $vss_strap_top $vss_strap_middle $vdd_strap_bottom $vss_strap_bottom] {
         rectangle m7 0 [lindex $strap 0] $macro_right [lindex $strap 1]
     }
@@ -451,8 +446,8 @@ proc build {} {
     # bottom row's Metal3 straps out at both sides of each leaf
     # The straps span each leaf's width, and the stacks stand just outside its sides.
     set reference_right [expr {$reference_x + 289.28}]
-    set shift_left [expr {$shift_x + 0.35}]
-    set shift_right [expr {$shift_x + 64.41}]
+    set shift_left $shift_x
+    set shift_right [expr {$shift_x + 64.06}]
     foreach {low high} [list [expr {$reference_y + 71.51}] [expr {$reference_y + 73.91}] \
         [expr {$reference_y + 37.75}] [expr {$reference_y + 40.15}]] {
         strap_out [expr {$reference_x + 0.5}] 2.0 $low $high
@@ -494,6 +489,17 @@ proc build {} {
 
     # size and GDS
     write_cell $cell $output
+
+    # TopMetal2 obstruction between the straps, for the LEF alone
+    # It keeps a chip's signals off VF and VR. It is drawn after the GDS is written, since Magic
+    # writes it as a no-fill marker that the extraction would read as a shield. The kit's tech file
+    # locks the obstruction types, so the script unlocks this one.
+    tech unlock obsm7
+    set edge 0.0
+    foreach strap [lsort -real -index 0 [list $vss_strap_bottom $vdd_strap_bottom $vss_strap_middle $vdd_strap $vss_strap_top]] {
+        rectangle obsm7 0 $edge $macro_right [lindex $strap 0]
+        set edge [lindex $strap 1]
+    }
 
     # LEF abstract
     # Supply pins carry their use, or a chip's power grid leaves them unconnected. -hide writes
