@@ -159,6 +159,8 @@ run.
 
 The row of the whole macro's own configuration, benches/range_toggle.sp, simulates 0.24 s. A run at
 tt took 43 s of CPU time on the flat extraction (`signoff sim signoff/bobra_channel.toml
-range_toggle --corner tt --samples 0`, 2026-12-23), so its three corners add about 130 s to
-`make test`.
+range_toggle --corner tt --samples 0`, 2026-12-23). In the later `signoff run
+signoff/bobra_channel.toml -j 3` of the same day, after the level shifter's outline changed, the tt
+and slow runs ended 35 and 65 s after the start and the fast run after 700 s, and the whole run took
+808 s of CPU time. The cause of the long fast run is not yet known.
 
