@@ -31,9 +31,12 @@ BOBRA datasheet is the user guide.
 
 ## Results
 
-The detector, the diode array and the threshold stage are simulated from their extracted layouts,
-and the reference and the level shifter from their schematics with estimated wire loads, so
-signoff labels every row "on the schematic". The corners are tt at 3.3 V and 27 C, slow (ss) at
+Every block is drawn, and every row of signoff/bobra.toml runs on the flat extraction
+(capacitance only) of the whole macro bobra_channel, the wiring between the blocks included, with no
+estimated wire load left. The tables below still come from the clean-clone run of commit 4ac27a8
+named in them, when the reference and the level shifter were schematics with estimated wire loads
+and signoff labelled every row "on the schematic". A whole run of signoff/bobra.toml on the drawn
+macro had not finished when these tables were last written. The corners are tt at 3.3 V and 27 C, slow (ss) at
 3.0 V and 0 C with resistors and capacitors at their worst, and fast (ff) at 3.6 V and 70 C at their
 best.
 
@@ -86,6 +89,26 @@ datasheet's section Limits not met gives their figures.
 | impact_small_wake | a 0.3 V impact at 1e4 V/s that returns as fast does not wake, and the smallest that wakes at tt is 0.57 V, after three recorded attempts on the impact kick |
 | mismatch_stalled_samples | one margin sample at slow of `make mismatch` still stops with "Timestep too small" at a trip and gives no figure |
 | threshold_extracted_junction_areas | one gate capacitor of the extracted threshold stage has zero junction area, at zero bias, not yet looked into |
+
+## Layout
+
+The macro is 437.20 x 159.56 um (69,760 um2). The origin is its lower left corner.
+
+| Pin | Layer | Place (um) |
+|---|---|---|
+| VDD | TopMetal2 | straps across the whole width at y = 126.06 to 134.06 and 69.56 to 74.56 |
+| VSS | TopMetal2 | straps across the whole width at y = 149.56 to 159.56, 83.06 to 88.06 and 37.06 to 46.06 |
+| PIE | Metal5 | left edge, x = 0 to 1.00, y = 123.06 to 125.06 |
+| VDDL | Metal2 | bottom edge, x = 368.00 to 368.30 |
+| EN | Metal2 | bottom edge, x = 368.70 to 369.00 |
+| RANGE | Metal2 | bottom edge, x = 369.40 to 369.70 |
+| WAKE | Metal2 | bottom edge, x = 370.10 to 370.40 |
+
+A chip grid may use TopMetal2 over the macro only along its own straps, VDD on VDD and VSS on VSS,
+and no layer below. The LEF abstract that `make layout` writes to build/layout/bobra_channel.lef
+obstructs the rest. VDD is the 3.3 V rail, so keep it apart from the chip's 1.2 V net. Layouts
+describes each cell, and signoff/bobra_channel.toml signs the whole macro off with DRC, LVS, its
+extraction, its LEF and a row of its own (RANGE changed four times while armed, no wake).
 
 ## Running it
 

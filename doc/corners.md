@@ -5,7 +5,9 @@ wcs) and fast (ff, 3.6 V, 70 C, passives bcs). The runs on this page are longer 
 of CI. Each names its make target and date. All of them ran on the netlists of 2026-12-22, with the
 detector, diode array and threshold stage extracted from their layouts and the reference and level
 shifter as schematics. signoff prints "on the schematic" for such runs, because two blocks of the
-channel are not drawn.
+channel were not drawn then. Every block is now drawn and signoff/bobra.toml runs on the flat
+extraction of the whole macro, but `make crossings` has not yet run on it, so no figure on this page
+comes from the whole macro and none can yet be compared with these.
 
 ## Crossings
 

@@ -67,11 +67,11 @@ blocks' capacitance and the wiring between them, and the top level carries no es
 
 | Block | Contents | Drawn |
 |---|---|---|
-| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT), IS (0.73 nA, CTAT) and the pull-up of the VDDL-absent sense (about 30 pA) || yes |
+| bobra_reference | weak-inversion beta multiplier on rhigh, CTAT core (VGS over rhigh), a start node for each core, power-down clamps, IPA (1.64 nA, a quarter PTAT), IS (0.73 nA, CTAT) and the pull-up of the VDDL-absent sense (about 30 pA) | yes |
 | bobra_detector | Cc of four cap_cmim units of 28.9 x 28.9 um with VF on the top plates, park switch | yes |
 | bobra_diode_array | 15 cells in segments of 1, 2, 4 and 8, each segment alive on its own node, pass switches to VF for segments 1, 2 and 8, diode header, sink mirror input | yes |
 | bobra_threshold | trip pair of 144 diode units on VF and VR, replica mirror load with K = 10, hysteresis leg switched at its source, replica floor, impact kick and its replica on VR, bias hold, starved inverters, wake stretcher | yes |
-| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, VDDL-absent sense that holds them in power-down, down-shifter for WAKE held low while VDDL rises || yes |
+| bobra_level_shift | up-shifters for EN and RANGE, with both range outputs low in power-down, VDDL-absent sense that holds them in power-down, down-shifter for WAKE held low while VDDL rises | yes |
 
 The 4-cell segment of the diode array is drawn and biased for the matching of the others, and for a
 later trim or third range, but has no switch to VF.
@@ -114,11 +114,12 @@ The corners are these:
 
 ## Electrical characteristics
 
-In every run of the transistors on this page, the detector, the diode array and the threshold stage
-are simulated from their extracted layouts (capacitance only), and the reference and the level
-shifter from their schematics with estimated wire loads. This page calls that netlist the extracted
-core. signoff labels such figures "on the schematic", because two blocks of the macro are not
-drawn. The limits are the specification's and the project's own rows of signoff/bobra.toml, and a
+The runs on this page were made before the reference and the level shifter were drawn. In each of
+them the detector, the diode array and the threshold stage are simulated from their extracted
+layouts (capacitance only), and the reference and the level shifter from their schematics with
+estimated wire loads. This page calls that netlist the extracted core. signoff labels such figures
+"on the schematic". signoff/bobra.toml now runs every row on the flat extraction of the whole macro,
+and the figures here are still to be made again on it. The limits are the specification's and the project's own rows of signoff/bobra.toml, and a
 row marked stretch gates nothing.
 
 The table below comes from run A, the sign-off, whole. The tables after it come from the other runs
@@ -408,19 +409,40 @@ between them, with its 1 kHz clock running throughout. Its counts are rows of ru
 
 ## Layout
 
-The detector, the diode array and the threshold stage are drawn. The reference and the level
-shifter are schematics, so the macro has no layout of its own yet. Each drawn block is one Magic
-Tcl script under layout/, which places the kit's device generators and wires them by hand, and
-`make layout` writes the GDS into build/layout/. Each drawn block has a configuration of kind
-analog of its own under signoff/, in which `signoff run` checks DRC with the kit's KLayout deck,
-LVS with Magic and netgen, the C-only extraction and one row on the block alone. Layouts describes
-each drawing in a section of its own, with the block's own sign-off figures.
+Every block is drawn, and the top cell bobra_channel places and wires them into the whole macro,
+437.20 x 159.56 um (69,760 um2). The top row holds, from the left, the detector on VF, the diode
+array on VF, the threshold stage, the diode array on VR and the detector on VR, the VR side a mirror
+image of the VF side. The reference and the level shifter form the bottom row. Each cell is one
+Magic Tcl script under layout/, and `make layout` writes the GDS and the macro's LEF abstract into
+build/layout/. Each leaf has a configuration of kind analog of its own under signoff/, in which
+`signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, the C-only
+extraction and one row on the block alone. Layouts describes each drawing in a section of its own,
+with the block's own sign-off figures.
 
 | Block | Size (um) | Row of its own configuration |
 |---|---|---|
 | bobra_detector | 60.3 x 64.2 | Cc from PIE to VF, 4.4 to 5.7 pF |
-| bobra_diode_array | 50.4 x 60.6 | sink current of one cell, 4.5 to 6.5 pA, and the ratio of the range selections, 9.5 to 10.5 |
+| bobra_diode_array | 50.1 x 60.6 | sink current of one cell, 4.5 to 6.5 pA, and the ratio of the range selections, 9.5 to 10.5 |
 | bobra_threshold | 172.8 x 55.2 | trip offset VF - VR, 70 to 150 mV |
+| bobra_reference | 289.3 x 75.1 | IPA into the arrays' mirror inputs, 1.24 to 2.47 nA |
+| bobra_level_shift | 64.1 x 42.3 | VDD current with VDDL absent, at most 10 nA |
+| bobra_channel | 437.2 x 159.6 | no wake through four RANGE changes while armed with the patch still |
+
+The pins of the macro, with the origin at its lower left corner:
+
+| Pin | Layer | Place (um) |
+|---|---|---|
+| VDD | TopMetal2 | straps across the whole width at y = 126.06 to 134.06 and 69.56 to 74.56 |
+| VSS | TopMetal2 | straps across the whole width at y = 149.56 to 159.56, 83.06 to 88.06 and 37.06 to 46.06 |
+| PIE | Metal5 | left edge, x = 0 to 1.00, y = 123.06 to 125.06 |
+| VDDL | Metal2 | bottom edge, x = 368.00 to 368.30 |
+| EN | Metal2 | bottom edge, x = 368.70 to 369.00 |
+| RANGE | Metal2 | bottom edge, x = 369.40 to 369.70 |
+| WAKE | Metal2 | bottom edge, x = 370.10 to 370.40 |
+
+Your chip grid may use TopMetal2 over the macro only along the macro's own straps, VDD on VDD and VSS
+on VSS. The LEF obstructs TopMetal2 elsewhere and every layer below it, TopMetal1 over the
+detectors included. VDD is the 3.3 V rail, so keep it apart from the chip's 1.2 V net.
 
 ![bobra_detector layout](layout/bobra_detector.png)
 
@@ -436,6 +458,11 @@ GDS that `make layout` writes.
 
 Figure 7. bobra_threshold, plotted by doc/layout/plot_layout.py (`make layout-plots`) from the GDS
 that `make layout` writes.
+
+![bobra_channel layout](layout/bobra_channel.png)
+
+Figure 8. bobra_channel, the whole macro, plotted by doc/layout/plot_layout.py (`make layout-plots`)
+from the GDS that `make layout` writes.
 
 ## Limits not met
 

@@ -35,8 +35,9 @@ The script integrates the square of the density over the band, each step as a po
 fails unless the result is within 1 percent of ngspice's own onoise_total. The two agree within
 0.003 percent at every corner and range.
 
-Every block is simulated from its schematic. The reference and the level shifter carry their
-estimated wire loads, and the detector, the diode array and the threshold stage carry none of their
+Every block is simulated from its schematic. In the runs on this page the reference and the level
+shifter carried the estimated wire loads that the channel's schematic held before the whole macro
+was drawn, and the detector, the diode array and the threshold stage carry none of their
 extracted capacitance.
 
 ## Operating point
