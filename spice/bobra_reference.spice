@@ -67,6 +67,8 @@ xrctat25 C24 VSS VSS rhigh w=0.5u l=220u
 * A 2/8 unit gives 1.58 nA of PTAT or 1.46 nA of CTAT at tt. 0.55/8 and 1.65/8 give about 0.43 and
 * 1.20 nA, 0.82 nA for each diode array. The total centres the low-range threshold between the
 * slow and fast corners, 0.97 V/s at tt.
+* With IPA into the two arrays' mirror inputs the reference bench gives 1.77 nA at tt, 1.52 at slow
+* and 2.10 at fast on the extracted layout (signoff run signoff/bobra_reference.toml, 2026-12-23).
 xoutptat IPA PGATE VDD VDD sg13_hv_pmos w=0.55u l=8u
 xoutctat IPA CP VDD VDD sg13_hv_pmos w=1.65u l=8u
 
@@ -75,6 +77,7 @@ xoutctat IPA CP VDD VDD sg13_hv_pmos w=1.65u l=8u
 xoutis IS CP VDD VDD sg13_hv_pmos w=1u l=8u
 
 * pull-up of the level shifter's VDDL-absent sense, about 30 pA
+* The reference bench gives 35 to 38 pA into the sense's clearing device over the three corners.
 * It only has to lift ABSENT over a few milliseconds once VDDL falls while armed, and it flows
 * into the sense's clearing device for as long as VDDL is up, so it is kept small. 0.5/100 is a
 * fiftieth of a 2/8 unit. It is off in power-down with the rest of the reference.
