@@ -405,3 +405,46 @@ point on the smallest step that wakes.
      - impact_small_quiet (0.05 V never wakes) and impact_small_wake (0.3 V wakes) at every
        corner, and the step bench for the datasheet's smallest waking impact and step and the
        longest WAKE
+
+The whole macro drawn
+---------------------
+
+With the reference, the level shifter and the top cell drawn, the wiring between the blocks is part
+of every row's netlist. The rows below name what the top cell had to answer and where it is seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding
+     - Severity
+     - Answer
+     - Seen in
+   * - 34
+     - A logic line beside VF, VR, the bias lines or the stage's nodes A, B, X, Y, Z and KICK
+       couples each 3.3 V edge onto them. B and Y idle low on 90 pA sinks with 10 to 15 fF, so
+       2 fF is enough for a false WAKE.
+     - high
+     - The range lines climb the macro's right edge and reach the arrays through a channel above
+       the top row, around the stage. In the middle channel a VSS plane on Metal3 lies between the
+       bias lines and the logic lines, and VSS walls, strips and wires stand wherever a logic line
+       comes near. The extraction adds no coupling from a logic line onto A, B, X, Y or KICK, and
+       0.01 fF from WAKE_HV onto Z.
+     - range_toggle_quiet of signoff/bobra_channel.toml at every corner (0 wakes in its run of
+       2026-12-23), and the RANGE-window rows of signoff/bobra.toml on the whole extraction
+   * - 35
+     - VF and VR must carry the same wiring capacitance to VDD and to VSS, or a move of VDD moves
+       VF - VR.
+     - medium
+     - The VR side's array and detector are the VF side's cells mirrored, each runs as one
+       TopMetal1 band of the same length over a VSS shield, and every top-cell wire touching them
+       is drawn twice. The extraction gives VF 52.6 fF to VDD and 56.2 fF to VSS, VR 55.1 and
+       64.9 fF, of which 11.6 fF on VR is the replica detector's plate on VSS.
+     - the rail and drop rows on the whole extraction
+   * - 36
+     - The extracted level shifter puts a net's whole diffusion on one terminal of each gate
+       capacitor whose source, drain and body share that net, as the threshold stage does.
+     - low
+     - None yet. The junctions sit at zero bias.
+     - the open item threshold_extracted_junction_areas on the pending list
