@@ -417,10 +417,10 @@ of every row's netlist. The rows below name what the top cell had to answer and 
    :widths: 4 30 8 30 28
 
    * - #
-     - Finding
+     - Failing case
      - Severity
-     - Answer
-     - Seen in
+     - Fix
+     - Covered by
    * - 34
      - A logic line beside VF, VR, the bias lines or the stage's nodes A, B, X, Y, Z and KICK
        couples each 3.3 V edge onto them. B and Y idle low on 90 pA sinks with 10 to 15 fF, so
