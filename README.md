@@ -36,7 +36,10 @@ Every block is drawn, and every row of signoff/bobra.toml runs on the flat extra
 estimated wire load left. The tables below still come from the clean-clone run of commit 4ac27a8
 named in them, when the reference and the level shifter were schematics with estimated wire loads
 and signoff labelled every row "on the schematic". A whole run of signoff/bobra.toml on the drawn
-macro had not finished when these tables were last written. The corners are tt at 3.3 V and 27 C, slow (ss) at
+macro had not finished when these tables were last written. On the drawn macro signoff still prints
+"on the schematic" beside a row, and names the schematic of sg13g2_inv_1, the kit inverter through
+which the benches drive EN and RANGE (`make channel` in a clean clone of 67bba36, 2026-12-23). The
+corners are tt at 3.3 V and 27 C, slow (ss) at
 3.0 V and 0 C with resistors and capacitors at their worst, and fast (ff) at 3.6 V and 70 C at their
 best.
 
