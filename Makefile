@@ -15,7 +15,7 @@ LAYOUTS := $(filter-out bobra_channel,$(CELL_SCRIPTS)) $(filter bobra_channel,$(
 # cells with rhigh resistors, which get the nSD and EXTBlock layers that Magic leaves out
 RHIGH_CELLS := bobra_reference
 
-.PHONY: all test unit signoff channel bench lock clean layout layout-plots
+.PHONY: all test unit signoff channel bench lock clean layout extract layout-plots
 
 all: test
 
@@ -36,7 +36,7 @@ python-packages:
 
 # every configuration, whole, then the open items
 # SIGNOFF OPEN passes here because its failures are all on signoff/pending.
-signoff: layout model cosim
+signoff: extract model cosim
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -69,6 +69,19 @@ layout:
 	  esac; \
 	done
 
+# flat extraction of the whole macro, which every row of signoff/bobra.toml simulates
+# signoff/bobra_channel.toml takes Magic's netlist as it is, so it gives that netlist here. Merging
+# the fingers and dropping the shorted dummies cut the CPU time of a ramps run at slow by about a
+# third (Simulation time).
+extract: layout
+	@mkdir -p build/extraction
+	@echo "signoff extract signoff/bobra_channel.toml bobra_channel"
+	@$(SIGNOFF) extract signoff/bobra_channel.toml bobra_channel --to build/extraction/magic \
+	  > build/extraction/extract.log 2>&1 \
+	  || { tail -n 20 build/extraction/extract.log; echo "signoff extract failed"; exit 1; }
+	$(PYTHON) scripts/reduce_netlist.py build/extraction/magic/bobra_channel.spice bobra_channel \
+	  build/extraction/bobra_channel.spice
+
 # layout plots for doc/layout
 layout-plots: layout
 	@for cell in $(LAYOUTS); do \
@@ -76,12 +89,12 @@ layout-plots: layout
 	done
 
 # the main job: the channel at tt, four ramps over both ranges and two RANGE changes
-# It builds the drawn blocks first, which signoff extracts for the run.
-channel: layout
+# It builds the drawn blocks and the whole macro's extraction first.
+channel: extract
 	$(SIGNOFF) sim signoff/bobra.toml channel --corner tt
 
 # one bench at one corner
-bench: layout
+bench: extract
 	$(SIGNOFF) sim signoff/bobra.toml $(BENCH) --corner $(CORNER)
 
 # Long runs, outside CI
@@ -114,17 +127,17 @@ simulate = @mkdir -p build; echo "signoff sim $(1) $(2) --corner $(3) --samples 
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) scripts/crossings_table.py corners/crossings.toml $(CROSSING_LOGS)
 
-build/crossings_%.log: layout FORCE
+build/crossings_%.log: extract FORCE
 	$(call simulate,corners/crossings.toml,$(call run_bench,$*),$(call run_rest,$*),0,1,crossings_$*)
 
 # range ratio with 100 samples at tt, ramps and margins with 30 samples at slow and fast
 mismatch: $(MISMATCH_RUNS:%=build/mismatch_%.log)
 	$(PYTHON) scripts/sample_statistics.py corners/mismatch.toml $(MISMATCH_RUNS:%=build/mismatch_%)
 
-build/mismatch_threshold_tt.log: layout FORCE
+build/mismatch_threshold_tt.log: extract FORCE
 	$(call simulate,signoff/bobra.toml,threshold,tt,$(RATIO_SAMPLES),$(SIM_CORES),mismatch_threshold_tt)
 
-build/mismatch_%.log: layout FORCE
+build/mismatch_%.log: extract FORCE
 	$(call simulate,corners/mismatch.toml,$(call run_bench,$*),$(call run_rest,$*),$(RAMP_SAMPLES),$(SIM_CORES),mismatch_$*)
 
 # threshold and ramps at tt without cshunt and with the patch in charge form, against a plain run,
@@ -141,16 +154,16 @@ tolerance: $(TOLERANCE_LOGS)
 	done; \
 	exit $$status
 
-build/tolerance_%_plain.log: layout FORCE
+build/tolerance_%_plain.log: extract FORCE
 	$(call simulate,signoff/bobra.toml,$*,tt,0,1,tolerance_$*_plain)
 
-build/tolerance_%_charge.log: layout FORCE
+build/tolerance_%_charge.log: extract FORCE
 	$(call simulate,signoff/bobra.toml,$*,tt,0,1,tolerance_$*_charge,--at chargeform=1)
 
-build/tolerance_%_gmin.log: layout FORCE
+build/tolerance_%_gmin.log: extract FORCE
 	$(call simulate,corners/tolerance_gmin.toml,$*,tt,0,1,tolerance_$*_gmin,--at chargeform=1)
 
-build/tolerance_%_cshunt.log: layout FORCE
+build/tolerance_%_cshunt.log: extract FORCE
 	$(call simulate,corners/tolerance_cshunt.toml,$*,tt,0,1,tolerance_$*_cshunt)
 
 FORCE:

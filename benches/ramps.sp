@@ -45,6 +45,13 @@ vrange rangeb 0 {vddl}
 xinven en enb vddl 0 sg13g2_inv_1
 xinvrange range rangeb vddl 0 sg13g2_inv_1
 
+* routes from the host's logic to the macro's logic pins, an estimate of 100 um each
+* Without them the run at slow stopped with "Timestep too small" at the trip of the first 2 V/s
+* ramp on the flat extraction of the whole macro.
+xrouteen en 0 cparasitic c=20f
+xrouterange range 0 cparasitic c=20f
+xroutewake wake 0 cparasitic c=20f
+
 * macro and the logic input that WAKE drives
 xchan vdd vddl 0 pie en range wake bobra_channel
 xload wakeb wake vddl 0 sg13g2_inv_1

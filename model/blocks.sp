@@ -29,15 +29,19 @@ xwaken wakelowb wake_hv 0 0 sg13_hv_nmos w=0.5u l=2u
 * load of the reference's pull-up, the level shifter's VDDL-absent sense as VDDL holds it cleared
 xabsentclear absent vddl 0 0 sg13_hv_nmos w=2u l=1u
 
-* estimated wire loads of the reference and the level shifter, as in the channel
-xwireipa ipa 0 cparasitic c=20f
-xwireis is 0 cparasitic c=10f
-xwireen en_hv 0 cparasitic c=40f
-xwireenb enb_hv 0 cparasitic c=20f
-xwirewake wake_hv 0 cparasitic c=10f
-xwirerange range_hv 0 cparasitic c=20f
-xwirerangeb rangeb_hv 0 cparasitic c=20f
-xwireabsent absent 0 cparasitic c=20f
+* wire loads of the top cell's routes between the blocks
+* Each is the net's capacitance in the flat extraction of bobra_channel less that in the drawn
+* blocks' own extractions (signoff extract, 2026-12-23). With the former estimates of 10 to 40 fF the
+* run at slow stopped with "Timestep too small" at the trip (Timestep too small at a trip, among
+* the design failures).
+xwireipa ipa 0 cparasitic c=64f
+xwireis is 0 cparasitic c=25f
+xwireen en_hv 0 cparasitic c=98f
+xwireenb enb_hv 0 cparasitic c=157f
+xwirewake wake_hv 0 cparasitic c=47f
+xwirerange range_hv 0 cparasitic c=63f
+xwirerangeb rangeb_hv 0 cparasitic c=90f
+xwireabsent absent 0 cparasitic c=28f
 
 * offset of VF over VR
 * Rest, diode steps of 20 mV upward, a ramp of 0.2 V/s through the trip, VF at VDD for the sink
