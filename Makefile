@@ -69,14 +69,13 @@ layout:
 	  esac; \
 	done
 
-# flat extraction of the whole macro, which every row of signoff/bobra.toml simulates
-# signoff/bobra_channel.toml takes Magic's netlist as it is, so it gives that netlist here. Merging
-# the fingers and dropping the shorted dummies cut the CPU time of a ramps run at slow by about a
-# third (Simulation time).
+# flat extraction of the whole macro, which every row simulates
+# Merging the fingers and dropping the shorted dummies cut the CPU time of a ramps run at slow by
+# about a third (Simulation time).
 extract: layout
 	@mkdir -p build/extraction
-	@echo "signoff extract signoff/bobra_channel.toml bobra_channel"
-	@$(SIGNOFF) extract signoff/bobra_channel.toml bobra_channel --to build/extraction/magic \
+	@echo "signoff extract layout/extraction.toml bobra_channel"
+	@$(SIGNOFF) extract layout/extraction.toml bobra_channel --to build/extraction/magic \
 	  > build/extraction/extract.log 2>&1 \
 	  || { tail -n 20 build/extraction/extract.log; echo "signoff extract failed"; exit 1; }
 	$(PYTHON) scripts/reduce_netlist.py build/extraction/magic/bobra_channel.spice bobra_channel \

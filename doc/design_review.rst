@@ -448,3 +448,12 @@ of every row's netlist. The rows below name what the top cell had to answer and 
      - low
      - None yet. The junctions sit at zero bias.
      - the open item threshold_extracted_junction_areas on the pending list
+   * - 37
+     - The planted faults reference_output_length and wake_latched patched only the schematics of
+       the reference and the level shifter. Once those were drawn, every row ran on their
+       extraction, and in the CI run of a16d2bd neither fault moved its row.
+     - high
+     - Each patch draws the same change in the block's layout script, and the fault builds with
+       `make extract` (design failure Planted faults that missed the drawn blocks).
+     - the faults themselves: in patched copies at tt the channel gave 0 right decisions with
+       wake_latched and the model's threshold rose to 1.712 V/s with reference_output_length

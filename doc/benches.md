@@ -12,7 +12,8 @@ of leakage and the kit's pad clamps diodevdd_2kv and diodevss_2kv from PIE to bo
 bench also carries 0.2 pF of pad and route capacitance at PIE, since without it ngspice stopped
 with "Timestep too small" at a trip of that bench at the slow corner (design failure Timestep too
 small at a trip). EN and RANGE come from kit inverters on VDDL, and WAKE drives a
-kit inverter. A test ramp rises 1.5 V at its slope, returns in 10 ms and rests 1 s. EN rises at
+kit inverter. The ramps bench gives each of EN, RANGE and WAKE 20 fF of route as well, for the same
+reason on the whole extracted macro. A test ramp rises 1.5 V at its slope, returns in 10 ms and rests 1 s. EN rises at
 1 ms in every bench that enables the macro.
 
 Every simulation runs with gmin and abstol at 1e-15, reltol at 1e-4, trtol=1, 10 fF from every node

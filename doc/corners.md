@@ -2,12 +2,53 @@
 
 CI judges every row at the three locked corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, passives
 wcs) and fast (ff, 3.6 V, 70 C, passives bcs). The runs on this page are longer and are not part
-of CI. Each names its make target and date. All of them ran on the netlists of 2026-12-22, with the
-detector, diode array and threshold stage extracted from their layouts and the reference and level
-shifter as schematics. signoff prints "on the schematic" for such runs, because two blocks of the
-channel were not drawn then. Every block is now drawn and signoff/bobra.toml runs on the flat
-extraction of the whole macro, but `make crossings` has not yet run on it, so no figure on this page
-comes from the whole macro and none can yet be compared with these.
+of CI. Each names its make target and date. The section Crossings on the whole macro comes from
+the flat extraction of the whole drawn macro. The sections after it ran on the netlists of
+2026-12-22 and 2026-12-23, with the detector, diode array and threshold stage extracted from their
+layouts and the reference and level shifter as schematics. signoff prints "on the schematic" for
+every run, since the benches drive EN and RANGE from the kit's inverter sg13g2_inv_1, whose
+schematic it takes.
+
+## Crossings on the whole macro
+
+`make -j 7 crossings` ran on commit 62c4007 on 2026-12-23, on the flat extraction of the whole
+macro with its fingers merged (`make extract`), with 40 runs in 30.4 minutes of wall time and
+108 minutes of CPU time. The crossings are those of the section Crossings below, with
+slow_high_supply as in the section Power sequencing crossing.
+
+| Figure | slow | fast_low_supply | fast_slow_passives | slow_fast_passives | fast_cold | typical_cold | typical_hot | slow_high_supply |
+|---|---|---|---|---|---|---|---|---|
+| Low-range threshold (V/s) | 0.750 | 1.335 | 0.687 | 1.552 | 1.369 | 0.978 | 0.958 | 0.768 |
+| High-range threshold (V/s) | 7.38 | 13.15 | 6.66 | 15.36 | 13.67 | 9.68 | 9.52 | 7.56 |
+| Range ratio | 9.84 | 9.84 | 9.70 | 9.89 | 9.99 | 9.89 | 9.94 | 9.84 |
+| Enable to armed (ms) | 0.72 | 0.51 | 0.52 | 0.51 | 0.51 | 0.53 | 0.52 | 0.68 |
+| Reference current at enable (percent) | 0.00 | 0.19 | 0.22 | 0.00 | -0.03 | 0.00 | 0.08 | 0.00 |
+| VDD current with VDDL absent (nA) | 0.0002 | 0.101 | no figure | 0.0003 | 0.032 | 0.0013 | 0.035 | 0.0004 |
+| Wakes while VDDL returns, of its ramp after, of a VDDL loss, of its ramp after | 0, 1, 0, 1 | 0, 1, 0, 1 | no figure | 0, 1, 0, 1 | 0, 1, 0, 1 | 0, 1, 0, 1 | 0, 1, 0, 1 | 0, 1, 0, 1 |
+| Peak of WAKE while VDDL rises (mV) | 5.3 | 0.6 | no figure | 5.9 | 1.1 | 2.4 | 0.8 | 5.7 |
+| Supply falls, rises and RANGE changes that wake, at 0, 27 and 70 C | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Impacts that wake, of six | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| Shortest WAKE pulse of an impact (ms) | 22.6 | 24.6 | 54.5 | 13.1 | 21.5 | 22.8 | 30.2 | 27.7 |
+| Small impacts, 0.05 V and 0.3 V at 1e4 V/s, that wake | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+Against the core-only run of the section Crossings, the low-range threshold fell by 0.3 to
+1.0 percent (0.752 to 0.750 V/s at slow, 1.340 to 1.335 at fast_low_supply, 0.694 to 0.687 at
+fast_slow_passives, 1.558 to 1.552 at slow_fast_passives, 1.373 to 1.369 at fast_cold, 0.982 to
+0.978 at typical_cold, 0.964 to 0.958 at typical_hot), and the range ratio by at most 0.05. The
+shortest WAKE pulse of an impact grew by 1 to 5 ms, with 54.5 ms against 49.4 at fast_slow_passives.
+
+Misses and gaps:
+
+- The sequence bench at fast_slow_passives (ff, 3.6 V, 70 C, wcs passives) gave no figure: ngspice
+  had not finished its transient after signoff's 30 minutes. Its six rows have no value at that
+  crossing. The same bench met every row at the other seven crossings.
+- impact_small_wake misses at every crossing, as at the locked corners. It stands on
+  signoff/pending.
+- threshold_spread (0.7 to 1.4 V/s), a stretch row, misses at fast_slow_passives (0.687 V/s) and
+  slow_fast_passives (1.552 V/s), as on the core-only run.
+- signoff prints threshold_low (0.7 to 1.3 V/s) as missed at fast_low_supply, fast_slow_passives,
+  slow_fast_passives and fast_cold. That row holds at tt alone, so these lines are not misses of
+  the specification.
 
 ## Crossings
 

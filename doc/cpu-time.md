@@ -164,3 +164,30 @@ signoff/bobra_channel.toml -j 3` of the same day, after the level shifter's outl
 and slow runs ended 35 and 65 s after the start and the fast run after 700 s, and the whole run took
 808 s of CPU time. The cause of the long fast run is not yet known.
 
+### Fingers merged
+
+Magic's netlist of the whole macro holds 294 MOS devices, one for each finger and dummy. `make
+extract` runs scripts/reduce_netlist.py on it. The script drops the 16 dummies whose four
+terminals share one net, which carry no current and no charge, and writes each set of fingers that
+share gate, body, size and the two channel nets as one device with m set to their count and the
+junction areas of each side shared out over them. A finger whose extracted area is zero, which
+tells the kit's model to work the area out itself, stays apart. 145 devices remain. The wiring
+capacitances are kept as Magic wrote them. signoff/bobra.toml, and the tolerance configurations
+that repeat its cells, take this netlist through the cell's extracted key.
+
+| Run, 2026-12-23 | Magic's netlist | Merged |
+|---|---|---|
+| ramps bench at slow, ngspice alone on the deck to 13.2 s, with the route loads on EN, RANGE and WAKE | 131 s | 84 s |
+| `signoff sim signoff/bobra.toml ramps --corner slow --samples 0`, wall time | 343 s | 223 s |
+| `signoff sim signoff/bobra.toml channel --corner tt --samples 0`, CPU time | 215 s | 129 s |
+| range_toggle at fast, `signoff sim signoff/bobra_channel.toml range_toggle --corner fast` for Magic's netlist and ngspice alone on the same deck for the merged one, CPU time | 719 s, 13,484 time points | 23 s, 1,731 time points |
+| `signoff run signoff/bobra_channel.toml -j 3`, CPU time | 808 s | 97 s |
+
+The first row's runs ran side by side with two other simulations, and the second row's runs beside
+one to three others, on 8 cores. Both ramps runs met their rows. The channel run met function_typ,
+function and channel_range_quiet, as on Magic's netlist.
+Both range_toggle runs gave 0 wakes. Why Magic's netlist takes eight times the time points at fast
+was not looked into. The long fast run of the section above was this one. signoff/bobra_channel.toml
+now takes the merged netlist as well, and make extract reads Magic's netlist through
+layout/extraction.toml, a configuration with the top cell's layout alone.
+

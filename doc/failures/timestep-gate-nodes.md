@@ -201,3 +201,34 @@ margin bench starts at 11.53 s, so those stops too came at the trip of a 1.67 V/
 
 Seven of the eight runs went through, and one still stops at a trip. The change moved the stops as
 every other small change has, and the stall stays open as mismatch_stalled_samples.
+
+## Stalls on the whole extracted macro
+
+The clean-clone CI run of 67bba36, the first with every row on the flat extraction of the whole
+macro, lost two runs at ss, 3.0 V, 0 C. The ramps run stopped at 13.1071 s, during the trip of the
+first 2 V/s ramp, on the node EN. The model bench's run of the blocks stopped at 0.178 s, during
+the 0.2 V/s ramp through the trip, on a joint of two rhigh pieces of the extracted reference. Both
+stopped the same way when run alone (`signoff sim signoff/bobra.toml ramps --corner slow` and
+`signoff sim signoff/bobra.toml model --corner slow`, 2026-12-23).
+
+In a copy of the ramps deck at slow, run to 13.2 s, A had fallen to 2.69 V and WAKE_HV had not yet
+moved. itl4 at 100 did not help, and neither did the patch in charge form, which then stopped on
+the ESD diode at PIE. These changes, one at a time, let it through: EN from an ideal source in
+place of the kit inverter, reltol at 1e-3, and 20 fF on each of EN, RANGE and WAKE. In a copy of
+the blocks deck at slow, these let it through: the reference as its schematic, reltol at 1e-3,
+abstol at 1e-14, vntol at 1 uV, a stop time of 0.2 s in place of 1.241 s, and wire loads of 25 to
+157 fF on the lines between the blocks in place of the former estimates of 10 to 40 fF. As before,
+every small change moved the stop, so none of these is a cause.
+
+The two benches now carry loads that the drawn macro gives reason for.
+
+| Bench | Change | Why |
+|---|---|---|
+| ramps | 20 fF on each of EN, RANGE and WAKE | the routes from the host's logic to the macro's logic pins, about 100 um each |
+| model, run of the blocks | IPA 64 fF, IS 25 fF, EN_HV 98 fF, ENB_HV 157 fF, WAKE_HV 47 fF, RANGE_HV 63 fF, RANGEB_HV 90 fF, ABSENT 28 fF | each line's capacitance in the flat extraction of bobra_channel less that in the drawn blocks' own extractions, the top cell's routes that the bench, which places the blocks one by one, lacks |
+
+With them the ramps bench at slow met its three rows (0 wakes at enable, 0 slow wakes, 3 fast
+wakes) and the model bench at slow gave a model threshold of 0.774 V/s and an agreement of 2.84
+percent (`signoff sim signoff/bobra.toml ramps --corner slow` and `signoff sim signoff/bobra.toml
+model --corner slow`, 2026-12-23, on the flat extraction before `make extract` merged its fingers).
+The ramps run at slow also met its rows on the merged netlist.
