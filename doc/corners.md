@@ -41,7 +41,9 @@ Misses and gaps:
 
 - The sequence bench at fast_slow_passives (ff, 3.6 V, 70 C, wcs passives) gave no figure: ngspice
   had not finished its transient after signoff's 30 minutes. Its six rows have no value at that
-  crossing. The same bench met every row at the other seven crossings.
+  crossing. The same bench met every row at the other seven crossings. A second run of
+  `make build/crossings_sequence_fast_slow_passives.log` was stopped before its end to free the
+  machine for the CI run.
 - impact_small_wake misses at every crossing, as at the locked corners. It stands on
   signoff/pending.
 - threshold_spread (0.7 to 1.4 V/s), a stretch row, misses at fast_slow_passives (0.687 V/s) and

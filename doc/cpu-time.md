@@ -191,3 +191,21 @@ was not looked into. The long fast run of the section above was this one. signof
 now takes the merged netlist as well, and make extract reads Magic's netlist through
 layout/extraction.toml, a configuration with the top cell's layout alone.
 
+### Clean-clone run on the whole macro
+
+One clean-clone run of .ci/run was made on commit e15cb64 on 2026-12-23, under the shell's `time`,
+with nothing else running on the machine of 8 cores. Every row ran on the merged netlist of `make
+extract`.
+
+| Commit | Wall time | CPU time, user plus system | make channel | make test | Rows | Faults | Verdict |
+|---|---|---|---|---|---|---|---|
+| e15cb64 | 2,213 s | 10,593 s | 149 s | 2,059 s | 1,258 s | 684 s | SIGNOFF OPEN for bobra, with impact_small_wake on signoff/pending, SIGNOFF PASS for the whole macro's configuration and the five blocks' |
+
+The CPU time holds `make channel` as well, so `make test` took about 10,450 s, under the
+12,000 s that a machine of 2 cores allows, where its simulations would take about 87 minutes. On 8
+cores the run took 36.9 minutes, over the 30-minute aim. The sum of the wall times of the row runs,
+one thread each, was 9,187 s, of which the threshold bench's 33 runs, the plain run and 10 mismatch
+samples at each corner, took 3,955 s. The five planted faults took 684 s, since three of them now
+build the layouts and the extraction before their rows. The clean-clone run of 67bba36, on Magic's
+netlist, took 1,795 s for its rows.
+

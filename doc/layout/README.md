@@ -631,15 +631,17 @@ across the supply, so the row decides the keep-out of the logic lines.
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Wakes through four RANGE changes, row at most 0 | 0 | 0 | 0 |
-| VF - VR at the end of the run (mV) | 0.020 | -0.003 | 0.023 |
+| VF - VR at the end of the run (mV) | 0.021 | -0.004 | 0.014 |
 
-The figures come from `signoff run signoff/bobra_channel.toml -j 3` on 2026-12-23, which ended
-SIGNOFF PASS. VF - VR moved by up to 0.01 mV between the day's runs as the wiring changed, which is about the
-solver's resolution at reltol=1e-4. In that run the tt and slow runs ended 35 and 65 s after the
-start, and the fast run after 700 s. A run at tt took 43 s of CPU time before the level shifter's
-last outline change (`signoff sim signoff/bobra_channel.toml range_toggle --corner tt --samples 0`,
-2026-12-23). Why the fast run took so long is not yet looked into.
+The figures come from `signoff run signoff/bobra_channel.toml` in the clean-clone run of .ci/run on
+commit e15cb64, 2026-12-23, which ended SIGNOFF PASS. The row runs on the netlist of `make
+extract`, Magic's flat extraction with each device's fingers merged and its shorted dummies
+dropped. On Magic's own netlist the same rows gave 0 wakes at every corner too, but the run at
+fast took 12 minutes of CPU time (Simulation time, section Fingers merged). VF - VR moved by up to
+0.01 mV between the day's runs, which is about the solver's resolution at reltol=1e-4.
 
-The kit's KLayout deck finds no error and netgen matches the extraction. signoff/bobra.toml
-lists bobra_channel with its layout, so every row of the project runs on this flat extraction. No
-planted fault covers this layout yet.
+The kit's KLayout deck finds no error and netgen matches both Magic's extraction and the merged
+netlist. signoff/bobra.toml lists bobra_channel with its layout and the merged netlist, so every
+row of the project runs on this flat extraction. No planted fault edits the top cell's own script.
+The faults wake_latched, reference_output_length and header_always_on edit the layouts of the level
+shifter, the reference and the diode array, and reach the rows through this extraction.
