@@ -43,7 +43,11 @@ Misses and gaps:
   had not finished its transient after signoff's 30 minutes. Its six rows have no value at that
   crossing. The same bench met every row at the other seven crossings. A second run of
   `make build/crossings_sequence_fast_slow_passives.log` was stopped before its end to free the
-  machine for the CI run.
+  machine for the CI run, and a third, on commit e15cb64, again had not finished after 30
+  minutes. Copies of its deck with earlier stop times ran to 2.9 s in 108 s of CPU time but had
+  not reached 3.0 s after 5 minutes, so the steps crawl at the trip of the 2 V/s ramp that follows
+  the 20 ms loss of VDDL, which starts at 2.882 s. It stands on signoff/pending as
+  crossings_sequence_stall.
 - impact_small_wake misses at every crossing, as at the locked corners. It stands on
   signoff/pending.
 - threshold_spread (0.7 to 1.4 V/s), a stretch row, misses at fast_slow_passives (0.687 V/s) and

@@ -471,7 +471,8 @@ from the GDS that `make layout` writes.
 
 The first two items stand on signoff's pending list as open, and the third is a finding of the
 extraction on the same list. The fourth is a stretch row, which gates nothing, missed at two
-crossings outside CI, and the fifth a crossing run outside CI that gave no figure.
+crossings outside CI, and the fifth a crossing run outside CI that gave no figure, on the pending
+list too.
 
 | Item | Limit | Best figure | State |
 |---|---|---|---|
@@ -479,7 +480,7 @@ crossings outside CI, and the fifth a crossing run outside CI that gave no figur
 | Mismatch runs of `make mismatch` | every sample meets its rows | every sample that ran met them, range ratio 8.94 to 11.06 over 99 samples at tt | 5 of 220 sample runs stopped with "Timestep too small" and gave no figure. Run again one at a time on 2026-12-23 after the hysteresis change, range ratio sample 23 at tt and margin samples 2, 7 and 8 and ramps samples 12, 21 and 24 at slow ran through, margin sample 14 at slow still stops, and the second stopped ramps sample, which the record does not name, was not run again |
 | Junction areas of the extracted threshold stage | none zero | the gate capacitor on A has as=0 and ps=0 and the one on Z carries its row's whole VDD diffusion | both at zero bias, so no figure moves. Not yet looked into |
 | Low-range threshold at the crossings, stretch | 0.7 to 1.4 V/s | 0.687 and 1.552 V/s (run K) | missed at ff with wcs passives and at ss with bcs passives |
-| Sequence bench at the crossing fast_slow_passives (ff, 3.6 V, 70 C, wcs passives) | every row met | no figure (run K) | ngspice had not finished its transient after signoff's 30 minutes. A second run was stopped before its end to free the machine for CI |
+| Sequence bench at the crossing fast_slow_passives (ff, 3.6 V, 70 C, wcs passives) | every row met | no figure (run K) | ngspice had not finished its transient after signoff's 30 minutes, twice, with the steps crawling at the trip of the ramp after the loss of VDDL. On signoff/pending as crossings_sequence_stall |
 
 The mismatch and tolerance figures are in Corners, crossings and mismatch, sections Mismatch and
 Tolerance check. The crossings and their misses are in the same document, sections Crossings on the
