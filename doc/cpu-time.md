@@ -171,7 +171,10 @@ extract` runs scripts/reduce_netlist.py on it. The script drops the 16 dummies w
 terminals share one net, which carry no current and no charge, and writes each set of fingers that
 share gate, body, size and the two channel nets as one device with m set to their count and the
 junction areas of each side shared out over them. A finger whose extracted area is zero, which
-tells the kit's model to work the area out itself, stays apart. 145 devices remain. The wiring
+tells the kit's model to work the area out itself, stays apart. 145 devices remain. The kit's mismatch
+models divide a device's threshold spread by the square root of m, so a merged device draws the
+spread of its fingers' sum, and the 3 nm width and length spreads, which m does not divide, are
+small against the fingers' micrometres. The wiring
 capacitances are kept as Magic wrote them. signoff/bobra.toml, and the tolerance configurations
 that repeat its cells, take this netlist through the cell's extracted key.
 
