@@ -457,3 +457,9 @@ of every row's netlist. The rows below name what the top cell had to answer and 
        `make extract` (design failure Planted faults that missed the drawn blocks).
      - the faults themselves: in patched copies at tt the channel gave 0 right decisions with
        wake_latched and the model's threshold rose to 1.712 V/s with reference_output_length
+   * - 38
+     - With VDDL up and EN high, a VDD rise slower than 1 ms can wake the host, since STARTCTAT
+       and HOLD couple up only partly.
+     - medium
+     - The datasheet limits that rise to 1 ms.
+     - power-on bench, 1 ms rise

@@ -393,7 +393,7 @@ LINES = [
     Line("Wakes on a 0.6 V fall of VDD from 3.6 to 3.0 V and after the RANGE change, worst of 10 samples",
          "0, 0",
          Joined(Largest(Samples("rail_drop_quiet")), Largest(Samples("drop_range_quiet")))),
-    Line("Wakes at power-on with EN high and after a dip to 1.5 V", "0",
+    Line("Wakes at power-on with EN high, VDD rising in 1 ms, and after a dip to 1.5 V", "0",
          Value("poweron_quiet")),
     Line("Wakes on a 2 V/s ramp after them", "1",
          Value("poweron_wake")),
